@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# Makefile: build, main job and tests of tcam16x16
+# ----------------------------------------------------------------------------
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists sim test unit signoff clean
+
+all: netlists seq
+
+include synth/seq.mk
+
+# generated netlists
+netlists: circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp
+
+circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp &: circuit/gen_netlists.py
+	$(PYTHON) circuit/gen_netlists.py
+
+# main job: the whole macro at the typical corner
+sim: all
+	signoff sim signoff/tcam16x16.toml macro --corner typ_1p20V_25C
+
+# unit tests, build from source, then sign-off of every configuration
+test: unit all seq-test signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== pending (signoff/pending)"; cat signoff/pending
+
+clean:
+	rm -rf build

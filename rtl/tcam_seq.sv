@@ -1,0 +1,118 @@
+// ----------------------------------------------------------------------------
+// tcam_seq.sv: search and write sequencer of tcam16x16
+// ----------------------------------------------------------------------------
+// CLK high evaluates, CLK low precharges. Commands, ADDR, WDATA, WCARE and
+// KEY are set up before CLK rise; RST_N is held from CLK rise to CLK fall.
+// Kit clock-path cells are instantiated by name so that synthesis keeps them.
+
+module tcam_seq (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        CMD_SEARCH,
+  input  logic        CMD_WRITE,
+  input  logic [4:0]  ADDR,
+  input  logic [15:0] WDATA,
+  input  logic [15:0] WCARE,
+  input  logic [15:0] KEY,
+  input  logic [16:0] FLAG,
+  input  logic        DONE,
+  output logic        SEN,
+  output logic        WCLK,
+  output logic [16:0] SEL,
+  output logic [15:0] WX,
+  output logic [15:0] WY,
+  output logic [15:0] KEYQ,
+  output logic [15:0] MATCH,
+  output logic        MATCH_RSV,
+  output logic        ERR
+);
+
+  // command decode from the pins
+  logic address_ok, search_ok, write_ok, refused, load_ok, load_block;
+  assign address_ok = ADDR <= 5'd16;
+  assign search_ok  = CMD_SEARCH & ~CMD_WRITE;
+  assign write_ok   = CMD_WRITE & ~CMD_SEARCH & address_ok;
+  assign refused    = (CMD_SEARCH & CMD_WRITE) | (CMD_WRITE & ~address_ok);
+  assign load_ok    = write_ok | ~RST_N;
+  assign load_block = ~load_ok;
+
+  // search clock gate and SEN buffer
+  logic search_gclk;
+  sg13g2_lgcp_1 search_gate   (.GCLK(search_gclk), .CLK(CLK), .GATE(search_ok));
+  sg13g2_buf_8  search_buffer (.X(SEN), .A(search_gclk));
+
+  // write clock gate and WCLK buffer
+  logic write_gclk;
+  sg13g2_lgcp_1 write_gate   (.GCLK(write_gclk), .CLK(CLK), .GATE(write_ok));
+  sg13g2_buf_8  write_buffer (.X(WCLK), .A(write_gclk));
+
+  // valid clock gate (writes and reset only)
+  logic valid_clock;
+  sg13g2_lgcp_1 valid_gate (.GCLK(valid_clock), .CLK(CLK), .GATE(load_ok));
+
+  // inverted clock for key latches and flag capture
+  logic clock_n;
+  sg13g2_inv_4 clock_inverter (.Y(clock_n), .A(CLK));
+
+  // key latches
+  // Transparent while CLK is low: the search lines settle during precharge.
+  always_latch begin
+    if (clock_n) KEYQ <= KEY;
+  end
+
+  // write latch enable
+  // The address and data latches open only while CLK is low AND the buffered
+  // WCLK net is low. After CLK falls, WCLK (and so a word line) stays high for
+  // the clock gate and buffer delay; were the latches opened by CLK alone, a
+  // new ADDR or WDATA set up right after CLK fall would reach SEL, WX and WY
+  // while the old word line is still high (row 5 rising while WCLK is high
+  // would corrupt word 5, or row 3 would take the new data). They open only on
+  // a write or reset cycle (load_ok), so they are clock-gated otherwise.
+  logic load_open;
+  sg13g2_nor3_2 load_enable (.Y(load_open), .A(CLK), .B(WCLK), .C(load_block));
+
+  // address and data latches
+  logic [4:0] address_q;
+  always_latch begin
+    if (load_open) begin
+      address_q <= ADDR;
+      WX        <= WCARE & WDATA;
+      WY        <= WCARE & ~WDATA;
+    end
+  end
+
+  // row decode
+  always_comb begin
+    for (int row = 0; row < 17; row++) SEL[row] = (address_q == 5'(row));
+  end
+
+  // valid bits
+  logic [16:0] valid;
+  always_ff @(posedge valid_clock) begin
+    if (!RST_N) valid <= '0;
+    else        valid <= valid | SEL;
+  end
+
+  // command of this cycle
+  logic searching, refusing;
+  always_ff @(posedge CLK) begin
+    searching <= search_ok;
+    refusing  <= refused;
+  end
+
+  // flag capture at CLK fall
+  logic [16:0] captured;
+  assign captured = (searching & DONE) ? (FLAG & valid) : '0;
+  always_ff @(posedge clock_n) begin
+    if (!RST_N) begin
+      MATCH     <= '0;
+      MATCH_RSV <= 1'b0;
+      ERR       <= 1'b0;
+    end else begin
+      MATCH     <= captured[15:0];
+      MATCH_RSV <= captured[16];
+      ERR       <= refusing | (searching & ~DONE);
+    end
+  end
+
+endmodule

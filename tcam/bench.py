@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# bench.py: decks, stimulus and ngspice runs of the command benches
+# ----------------------------------------------------------------------------
+"""Shared parts of the command benches.
+
+Each bench runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's
+header ($SIGNOFF_HEADER) and the listed blocks ($SIGNOFF_NETLIST). Figures go
+to standard output as `bench.name = value`; everything else goes to stderr.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+SEQ_NETLIST = ROOT / "build" / "synth" / "tcam_seq.sp"
+CIRCUIT = ROOT / "circuit"
+
+EDGE = 60e-12            # pin rise and fall time
+SOURCE_OHMS = 200        # pin source impedance
+HOLD = 0.3e-9            # inputs change this long after CLK rise
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or its output is not what the bench expects."""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def figure(bench, name, value, digits=6):
+    print(f"{bench}.{name} = {value:.{digits}g}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# corner
+# ----------------------------------------------------------------------------
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                  "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        environ = os.environ
+        return cls(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                   float(environ["SIGNOFF_TEMP"]), Path(environ["SIGNOFF_HEADER"]),
+                   Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]),
+                   environ.get("SIGNOFF_SEED", ""))
+
+    def header_at(self, vdd, temp):
+        """The corner's header text with another supply and temperature."""
+        text = self.header.read_text()
+        if not re.search(r"^\.temp\s", text, re.M) or not re.search(r"^\.param\s+vdd\s*=", text, re.M):
+            raise SimulationError(f"{self.header}: no .temp or vdd line to move")
+        text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M)
+        return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+
+
+# ----------------------------------------------------------------------------
+# stimulus
+# ----------------------------------------------------------------------------
+def pwl(events, initial, vdd, edge=EDGE):
+    """PWL text of a digital pin: events are (time, level 0/1) in order."""
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for time, new in events:
+        if new == level:
+            continue
+        if time <= points[-1][0]:
+            raise ValueError(f"event at {time:g} is not after {points[-1][0]:g}")
+        points.append((time, level * vdd))
+        points.append((time + edge, new * vdd))
+        level = new
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def pin_source(name, node, events, initial, vdd):
+    """A pin driven through the source impedance."""
+    return [f"v_{name} {name}_src 0 {pwl(events, initial, vdd)}",
+            f"r_{name} {name}_src {node} {SOURCE_OHMS}"]
+
+
+@dataclass
+class Clock:
+    period: float
+    start: float = 2e-9          # first rise
+
+    def rise(self, cycle):
+        return self.start + cycle * self.period
+
+    def fall(self, cycle):
+        return self.rise(cycle) + self.period / 2
+
+    def events(self, cycles):
+        events = []
+        for cycle in range(cycles):
+            events += [(self.rise(cycle), 1), (self.fall(cycle), 0)]
+        return events
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+@dataclass
+class Deck:
+    title: str
+    header: str
+    includes: list = field(default_factory=list)
+    body: list = field(default_factory=list)
+    stop: float = 0.0
+    step: float = 20e-12
+    saves: list = field(default_factory=list)
+    control: list = field(default_factory=list)
+    options: str = "method=gear reltol=1e-3"
+
+    def text(self, wave_file):
+        lines = [self.title, self.header]
+        lines += [f".include {path}" for path in self.includes]
+        lines += [f".option {self.options}", *self.body]
+        lines += [f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}"]
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=7", "save " + " ".join(self.saves), "run",
+                  f"wrdata {wave_file} " + " ".join(self.saves), *self.control, ".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+def run(deck, folder, name, timeout_s=1800):
+    """Run one deck in folder; returns the waveforms read back."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    deck_file = folder / f"{name}.sp"
+    wave_file = f"{name}.txt"
+    deck_file.write_text(deck.text(wave_file))
+    environ = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    log(f"ngspice {deck_file}")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, env=environ,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice took longer than {timeout_s} s") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
+                and "no error" not in line.lower()]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(problems[:5]))
+    try:
+        return waveform.read_wrdata(folder / wave_file, deck.saves)
+    except waveform.MeasurementError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def cell_includes(corner):
+    return [corner.netlist, STDCELLS]

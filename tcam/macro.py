@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# macro.py: whole-macro transient and its flag and delay checks
+# ----------------------------------------------------------------------------
+"""The whole macro on transistors: the sequencer's gates, drivers, array,
+channels, bias and SE generator, run through a list of cycles.
+
+Every input pin changes HOLD after CLK rise for the next cycle, so each
+cycle's inputs are set up for a whole clock before they are used and change
+while the current cycle's word line or search is under way.
+"""
+
+from dataclasses import dataclass
+
+from . import bench, search
+from . import waveform as wf
+from .pattern import RESERVED, WIDTH, WORDS, expected_flags
+
+ROWS = 18
+REPLICA = 17
+SA_INSTANCE = "xsa"
+VREF = 0.35
+SETTLE = 20e-9
+OUTPUT_LOAD = "10f"
+BRANCHES = ["seq", "drv", "ch", "ref", "arr"]
+
+
+def pins():
+    return (["clk", "rst_n", "cmd_search", "cmd_write"] + [f"addr_{i}" for i in range(5)]
+            + [f"wdata_{i}" for i in range(WIDTH)] + [f"wcare_{i}" for i in range(WIDTH)]
+            + [f"key_{i}" for i in range(WIDTH)])
+
+
+def cycle_levels(cycle):
+    """Pin levels that one cycle needs, as {pin: 0/1}."""
+    levels = {"rst_n": int(cycle.kind != "reset"),
+              "cmd_search": int(cycle.kind in ("search", "refused")),
+              "cmd_write": int(cycle.kind in ("write", "refused"))}
+    for bit in range(5):
+        levels[f"addr_{bit}"] = (cycle.addr >> bit) & 1
+    for bit in range(WIDTH):
+        levels[f"wdata_{bit}"] = (cycle.data >> bit) & 1
+        levels[f"wcare_{bit}"] = (cycle.care >> bit) & 1
+        levels[f"key_{bit}"] = (cycle.key >> bit) & 1
+    return levels
+
+
+@dataclass
+class MacroRun:
+    cycles: list
+    period: float
+    vdd: float
+    code: int
+    vref: float = VREF
+
+    def deck(self, header, corner):
+        clock = bench.Clock(self.period, start=SETTLE)
+        body = ["vsupply vpwr 0 {vdd}", "ibias ibias 0 10u",
+                f"v_vref vref_src 0 {self.vref}", "r_vref vref_src vref 100"]
+        for branch in BRANCHES:                      # ammeters: current into the macro is negative
+            body.append(f"vm_{branch} vdd_{branch} vpwr 0")
+        body += bench.pin_source("clk", "clk", clock.events(len(self.cycles) + 1), 0, self.vdd)
+        history = [cycle_levels(cycle) for cycle in self.cycles]
+        for pin in pins()[1:]:
+            events = [(clock.rise(index - 1) + bench.HOLD, levels[pin])
+                      for index, levels in enumerate(history) if index > 0]
+            body += bench.pin_source(pin, pin, events, history[0][pin], self.vdd)
+        for bit in range(4):
+            body += bench.pin_source(f"trim{bit}", f"trim_{bit}", [], (self.code >> bit) & 1, self.vdd)
+        outputs = [f"match_{i}" for i in range(WORDS)] + ["match_rsv", "err"]
+        body += [f"c_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs]
+        body.append("xdut " + " ".join(pins()) + " " + " ".join(f"trim_{b}" for b in range(4))
+                    + " ibias vref " + " ".join(outputs)
+                    + " vdd_seq vdd_drv vdd_ch vdd_ref vdd_arr 0 tcam16x16")
+        body = [line.replace("{vdd}", f"{self.vdd:g}") for line in body]
+        saves = ["v(clk)"] + [f"v({name})" for name in outputs] + [f"i(vm_{b})" for b in BRANCHES]
+        for row in range(ROWS):
+            saves += [f"v(xdut.flag_{row})", f"v(xdut.xch{row}.{SA_INSTANCE}.outp)",
+                      f"v(xdut.xch{row}.{SA_INSTANCE}.outn)"]
+        includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
+                                                  bench.CIRCUIT / "tcam16x16.sp"]
+        deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
+                          stop=clock.fall(len(self.cycles) - 1) + 1.5e-9, saves=saves)
+        return deck, clock
+
+
+def wrong_flags(waves, clock, cycles, vdd):
+    """Count of MATCH, MATCH_RSV and ERR values that differ from the reference, and the list."""
+    time = waves["time"]
+    wrong = []
+    for index, (expected, error) in enumerate(expected_flags(cycles)):
+        at = clock.fall(index) + 1.0e-9
+        outputs = [f"v(match_{i})" for i in range(WORDS)] + ["v(match_rsv)"]
+        got = [int(wf.value_at(time, waves[name], at) > vdd / 2) for name in outputs]
+        got_error = int(wf.value_at(time, waves["v(err)"], at) > vdd / 2)
+        for word, (want, have) in enumerate(zip(expected, got)):
+            if want != have:
+                wrong.append((index, f"MATCH[{word}]" if word < WORDS else "MATCH_RSV", want, have))
+        if error != got_error:
+            wrong.append((index, "ERR", error, got_error))
+    return wrong
+
+
+def search_delays(waves, clock, cycles, vdd, period):
+    """Latched-decision delay of every word (and the replica) in every search."""
+    time, clk = waves["time"], waves["v(clk)"]
+    delays = []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "search":
+            continue
+        for row in list(range(WORDS)) + [REPLICA]:
+            decided = search.decision(time, clk, waves[f"v(xdut.xch{row}.{SA_INSTANCE}.outp)"],
+                                      waves[f"v(xdut.xch{row}.{SA_INSTANCE}.outn)"],
+                                      waves[f"v(xdut.flag_{row})"], vdd,
+                                      clock.rise(index) - period / 4, period)
+            delays.append((index, row, decided.delay))
+    return delays
+
+
+def branch_power(waves, start, stop, vdd):
+    return {branch: wf.supply_power(waves["time"], waves[f"i(vm_{branch})"], vdd, start, stop)
+            for branch in BRANCHES}

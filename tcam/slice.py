@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# slice.py: trim sweeps and latch trip points on the trim slice
+# ----------------------------------------------------------------------------
+"""The trim slice: reserved word r, replica p and user words a and b.
+
+r and a store KEY all cared; b stores KEY with column 0 flipped. A search of
+KEY therefore matches r and a and misses b by one bit; a search of KEY with
+column 0 flipped does the opposite. Column 0 goes through the real key latch.
+"""
+
+from dataclasses import dataclass
+
+from . import bench, search, trim
+from . import waveform as wf
+from .pattern import BASE_KEY, WIDTH
+
+ROWS = {"a": 0, "b": 1, "r": 16, "p": 17}
+FLAG_PIN = {"a": "flag_a", "b": "flag_b", "r": "flag_r", "p": "done"}
+SA_INSTANCE = "xsa"
+FLIP_COLUMN = 0
+VREF = 0.35
+PERIOD = 5e-9
+SETTLE = 20e-9           # bias and decoupling settle before the first search
+
+
+def stored_words():
+    return {"a": (BASE_KEY, 0xFFFF), "b": (BASE_KEY ^ (1 << FLIP_COLUMN), 0xFFFF),
+            "r": (BASE_KEY, 0xFFFF), "p": (0, 0)}
+
+
+def storage_ic(instance):
+    """.ic lines that set each slice row's stored ternary word."""
+    lines = []
+    for name, (data, care) in stored_words().items():
+        if name == "p":                              # tied don't-care in the netlist
+            continue
+        row = ROWS[name]
+        for column in range(WIDTH):
+            bit, cared = (data >> column) & 1, (care >> column) & 1
+            x, y = (bit and cared), (cared and not bit)
+            for node, level in (("x", x), ("xb", not x), ("y", y), ("yb", not y)):
+                lines.append(f".ic v({instance}.xc{row}_{column}.{node})={{{int(level)}*vdd}}")
+    return lines
+
+
+@dataclass(frozen=True)
+class Search:
+    code: int
+    key: int
+    vref: float
+    purpose: str         # 'match', 'miss_guard', 'miss'
+
+
+def sweep_searches(vref, codes=range(trim.CODES), margins=False):
+    """Two searches a code (three with the margin search at VREF)."""
+    flipped = BASE_KEY ^ (1 << FLIP_COLUMN)
+    searches = []
+    for code in codes:
+        searches.append(Search(code, BASE_KEY, vref, "match"))
+        searches.append(Search(code, flipped, vref - trim.GUARD_V, "miss_guard"))
+        if margins:
+            searches.append(Search(code, flipped, vref, "miss"))
+    return searches
+
+
+def probes(instance):
+    saves = ["v(clk)", "v(vref)", "i(vsupply)"]
+    for name, row in ROWS.items():
+        saves.append(f"v({instance}.ml_{row})")
+        saves.append(f"v({FLAG_PIN[name]})")
+        saves.append(f"v({instance}.xch{row}.{SA_INSTANCE}.outp)")
+        saves.append(f"v({instance}.xch{row}.{SA_INSTANCE}.outn)")
+    return saves
+
+
+def slice_deck(header, corner, searches, vdd, forced=None):
+    """One transient over the searches; forced maps a row to ML offsets a search."""
+    clock = bench.Clock(PERIOD, start=SETTLE)
+    cycles = len(searches) + 1                       # a first search settles the latches
+    body = ["vsupply vpwr 0 {vdd}", "ibias ibias 0 10u"]
+    body += bench.pin_source("clk", "clk", clock.events(cycles + 1), 0, vdd)
+    body += bench.pin_source("search", "cmd_search", [], 1, vdd)
+
+    def before(index):                               # precharge ahead of search index
+        return clock.fall(index) + 0.2e-9
+
+    key_events, trim_events = [], {bit: [] for bit in range(4)}
+    vref_points = [(0.0, searches[0].vref)]
+    for index, item in enumerate(searches, start=1):
+        key_events.append((clock.rise(index - 1) + bench.HOLD, (item.key >> FLIP_COLUMN) & 1))
+        for bit in range(4):
+            trim_events[bit].append((before(index - 1), (item.code >> bit) & 1))
+        vref_points += [(before(index - 1), vref_points[-1][1]), (before(index - 1) + 0.1e-9, item.vref)]
+    first = searches[0]
+    for column in range(WIDTH):
+        level = (BASE_KEY >> column) & 1
+        if column == FLIP_COLUMN:
+            body += bench.pin_source(f"key{column}", f"key_{column}", key_events, level, vdd)
+        else:
+            body += bench.pin_source(f"key{column}", f"key_{column}", [], level, vdd)
+    for bit in range(4):
+        body += bench.pin_source(f"trim{bit}", f"trim_{bit}", trim_events[bit], (first.code >> bit) & 1, vdd)
+    body.append("v_vref vref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in vref_points) + ")")
+    body.append("r_vref vref_src vref 100")
+    body.append("xslice clk cmd_search " + " ".join(f"key_{c}" for c in range(WIDTH))
+                + " " + " ".join(f"trim_{b}" for b in range(4))
+                + " ibias vref flag_a flag_b flag_r done vpwr 0 tcam_slice")
+    body += storage_ic("xslice")
+    if forced:
+        for name, offsets in forced.items():
+            points = [(0.0, 0.0)]
+            for index, offset in enumerate(offsets, start=1):
+                level = searches[index - 1].vref + offset
+                points += [(clock.rise(index) - 0.3e-9, points[-1][1]), (clock.rise(index) - 0.2e-9, level)]
+            body.append(f"v_force_{name} force_{name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+            body.append(f"r_force_{name} force_{name} xslice.ml_{ROWS[name]} 1")
+    deck = bench.Deck("tcam16x16 trim slice", header, bench.cell_includes(corner)
+                      + [bench.CIRCUIT / "tcam_slice.sp"], body, stop=clock.fall(cycles) + 0.5e-9,
+                      saves=probes("xslice"))
+    return deck, clock
+
+
+def read_searches(waves, clock, searches, vdd):
+    """Decision of every observed row, and each line's peak, per search."""
+    time, clk = waves["time"], waves["v(clk)"]
+    results = []
+    for index, item in enumerate(searches, start=1):
+        after = clock.rise(index) - PERIOD / 4
+        row_results = {}
+        for name, row in ROWS.items():
+            decided = search.decision(time, clk, waves[f"v(xslice.xch{row}.{SA_INSTANCE}.outp)"],
+                                      waves[f"v(xslice.xch{row}.{SA_INSTANCE}.outn)"],
+                                      waves[f"v({FLAG_PIN[name]})"], vdd, after, PERIOD)
+            peak = search.window_peak(time, waves[f"v(xslice.ml_{row})"], clock.rise(index), decided.decided_at)
+            row_results[name] = (decided, peak)
+        results.append((item, row_results))
+    return results
+
+
+def code_results(results):
+    """Tester pass or fail of each code from the reserved word and DONE."""
+    by_code = {}
+    for item, rows in results:
+        reserved, done = rows["r"][0], rows["p"][0]
+        entry = by_code.setdefault(item.code, {})
+        if item.purpose == "match":
+            entry["match"] = reserved.match and done.match
+        elif item.purpose == "miss_guard":
+            entry["miss"] = (not reserved.match) and done.match
+    return [trim.CodeResult(code, entry.get("match", False), entry.get("miss", False))
+            for code, entry in sorted(by_code.items())]
+
+
+def run_sweep(corner, folder, name, vdd, temp, margins=False, codes=range(trim.CODES), vref=VREF,
+              extra=()):
+    header = corner.header_at(vdd, temp) + "\n" + "\n".join(extra)
+    searches = sweep_searches(vref, codes, margins)
+    deck, clock = slice_deck(header, corner, searches, vdd)
+    deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
+    waves = bench.run(deck, folder, name)
+    return read_searches(waves, clock, searches, vdd), waves
+
+
+def trim_die(corner, folder, extra=()):
+    """The tester's trim of this die at 1.08 V and 85 C: (code, window)."""
+    results, _ = run_sweep(corner, folder, "trim", trim.TRIM_VDD, trim.TRIM_TEMP, extra=extra)
+    return trim.pick_code(code_results(results))
+
+
+@dataclass(frozen=True)
+class Point:
+    delay: float         # reserved word's latched decision after CLK, matching search
+    margin: float        # VREF less the highest one-mismatch line peak
+    power: float         # slice supply power over the two searches
+
+
+def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF):
+    """One matching and one one-mismatch search at a fixed code."""
+    flipped = BASE_KEY ^ (1 << FLIP_COLUMN)
+    searches = [Search(code, BASE_KEY, vref, "match"), Search(code, flipped, vref, "miss")]
+    header = corner.header_at(vdd, temp) + "\n" + "\n".join(extra)
+    deck, clock = slice_deck(header, corner, searches, vdd)
+    deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
+    waves = bench.run(deck, folder, name)
+    results = read_searches(waves, clock, searches, vdd)
+    (_, matching), (_, missing) = results
+    if not (matching["r"][0].match and matching["a"][0].match and not matching["b"][0].match
+            and not missing["r"][0].match and not missing["a"][0].match and missing["b"][0].match):
+        raise wf.MeasurementError(f"{name}: wrong flags at code {code}")
+    peak = max(matching["b"][1], missing["r"][1], missing["a"][1])
+    power = wf.supply_power(waves["time"], waves["i(vsupply)"], vdd, clock.rise(1), clock.rise(3))
+    return Point(matching["r"][0].delay, vref - peak, power)
+
+
+TRIP_OFFSETS = [offset * 1e-3 for offset in range(-40, 40, 5)]
+
+
+def trip_points(corner, folder, code, vdd, temp, vref=VREF):
+    """Each observed row's latch trip voltage on this die at the corner.
+
+    The match lines of rows a, b and r are forced in a staircase around VREF,
+    one level a search; the trip point lies between the highest level read as
+    a miss and the lowest read as a match. Returns the lower bound of each,
+    which makes the margin taken from it the smaller one.
+    """
+    header = corner.header_at(vdd, temp)
+    searches = [Search(code, BASE_KEY, vref, "trip") for _ in TRIP_OFFSETS]
+    forced = {name: TRIP_OFFSETS for name in ("a", "b", "r")}
+    deck, clock = slice_deck(header, corner, searches, vdd, forced)
+    deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
+    waves = bench.run(deck, folder, "trip")
+    trips = {}
+    results = read_searches(waves, clock, searches, vdd)
+    for name in forced:
+        levels = [(item.vref + offset, rows[name][0].match)
+                  for offset, (item, rows) in zip(TRIP_OFFSETS, results)]
+        trips[name] = trip_from_staircase(levels)
+    return trips
+
+
+def trip_from_staircase(levels):
+    """Lower bound of the trip point from (input level, decided match) pairs."""
+    misses = [level for level, match in levels if not match]
+    matches = [level for level, match in levels if match]
+    if not misses or not matches:
+        raise wf.MeasurementError("the staircase does not straddle the latch trip point")
+    if max(misses) > min(matches):
+        raise wf.MeasurementError("latch decisions are not monotonic over the staircase")
+    return max(misses)
