@@ -13,7 +13,8 @@ include synth/seq.mk
 # generated netlists
 netlists: circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp
 
-circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp &: circuit/gen_netlists.py
+circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp &: circuit/gen_netlists.py \
+    circuit/tcam_channel.sp circuit/tcam_src.sp circuit/tcam_sa.sp
 	$(PYTHON) circuit/gen_netlists.py
 
 # main job: the whole macro at the typical corner

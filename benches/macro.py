@@ -35,13 +35,13 @@ def main():
     worst = max(delays, key=lambda entry: entry[2])
     bench.log(f"slowest latched decision: cycle {worst[0]}, row {worst[1]}, {worst[2] * 1e9:.3f} ns")
 
-    bench.figure(name, "wrong_flags", len(wrong))
-    bench.figure(name, "search_delay_ns", worst[2] * 1e9, 4)
-    bench.figure(name, "trim_code", code)
-    bench.figure(name, "trim_window_low", window.low)
-    bench.figure(name, "trim_window_high", window.high)
-    bench.figure(name, "trim_vdd", trim.TRIM_VDD)
-    bench.figure(name, "trim_temp", trim.TRIM_TEMP)
+    bench.figure("wrong_flags", len(wrong))
+    bench.figure("search_delay_ns", worst[2] * 1e9, 4)
+    bench.figure("trim_code", code)
+    bench.figure("trim_window_low", window.low)
+    bench.figure("trim_window_high", window.high)
+    bench.figure("trim_vdd", trim.TRIM_VDD)
+    bench.figure("trim_temp", trim.TRIM_TEMP)
 
 
 if __name__ == "__main__":

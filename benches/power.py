@@ -36,10 +36,10 @@ def main():
     first = cycles.index(next(c for c in cycles if c.kind == "search"))
     branches = macro.branch_power(waves, clock.rise(first), clock.rise(len(cycles) - 1) + PERIOD, corner.vdd)
     for branch, watts in branches.items():
-        bench.figure("power", f"{branch}_mw", watts * 1e3, 4)
-    bench.figure("power", "supply_mw", sum(branches.values()) * 1e3, 4)
-    bench.figure("power", "wrong_flags", len(wrong))
-    bench.figure("power", "trim_code", code)
+        bench.figure(f"{branch}_mw", watts * 1e3, 4)
+    bench.figure("supply_mw", sum(branches.values()) * 1e3, 4)
+    bench.figure("wrong_flags", len(wrong))
+    bench.figure("trim_code", code)
 
 
 if __name__ == "__main__":

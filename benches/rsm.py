@@ -72,9 +72,9 @@ def main():
     for (figure, vector), check, window in zip(vectors.items(), checks, windows):
         bench.log(f"{figure} vector " + ", ".join(f"{a} {v:+.2f}" for a, v in zip(rsm.AXES, vector))
                   + f": window {window} codes")
-        bench.figure("rsm", f"{figure}_predicted", surfaces[figure](vector)[0])
-        bench.figure("rsm", f"{figure}_simulated", check[figure])
-        bench.figure("rsm", f"{figure}_window_codes", window)
+        bench.figure(f"{figure}_predicted", surfaces[figure](vector)[0])
+        bench.figure(f"{figure}_simulated", check[figure])
+        bench.figure(f"{figure}_window_codes", window)
 
     # short seeded Monte Carlo in the same space
     draws = np.random.default_rng(SEED).normal(size=(arguments.monte_carlo, len(rsm.AXES)))
@@ -93,8 +93,8 @@ def main():
             errors.append(error)
     pool.shutdown()
 
-    bench.figure("rsm", "worst_case_window_codes", min(windows))
-    bench.figure("rsm", "worst_error_pct", max(errors), 4)
+    bench.figure("worst_case_window_codes", min(windows))
+    bench.figure("worst_error_pct", max(errors), 4)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ hand-written in its own file. Wire loads are estimates from the cell pitch
 and the metal capacitance per length below.
 """
 
+import re
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -23,12 +24,13 @@ REPLICA = 17
 CELL_WIDTH_UM = 4.0       # along the match line
 CELL_HEIGHT_UM = 3.6      # along the bit and search lines
 CHANNEL_WIDTH_UM = 12.0   # sense channel beside each row
-METAL_FF_PER_UM = 0.20    # Metal1 to Metal3 with neighbours, per um of run
+M1_FF_PER_UM = 0.25       # 0.3 um spacing with crossings (tech LEF, OpenRCX nominal)
+M2_FF_PER_UM = 0.24       # 0.42 um spacing over Metal1
 
-ML_WIRE_FF = CELL_WIDTH_UM * METAL_FF_PER_UM          # per cell, Metal1
-WL_WIRE_FF = CELL_WIDTH_UM * METAL_FF_PER_UM          # per cell, Metal2 strap
-COLUMN_WIRE_FF = CELL_HEIGHT_UM * METAL_FF_PER_UM     # bit and search lines, per row
-RAIL_WIRE_FF = ROWS * CELL_HEIGHT_UM * METAL_FF_PER_UM  # SE, PRE, SRCON, VBP, VBC, VREF, TRIM
+ML_WIRE_FF = CELL_WIDTH_UM * M1_FF_PER_UM             # per cell, Metal1
+WL_WIRE_FF = CELL_WIDTH_UM * M1_FF_PER_UM             # per cell, Metal1
+COLUMN_WIRE_FF = CELL_HEIGHT_UM * M2_FF_PER_UM        # bit and search lines, per row
+RAIL_WIRE_FF = ROWS * CELL_HEIGHT_UM * M2_FF_PER_UM   # SE, PRE, SRCON, VBP, VBC, VREF, TRIM
 CONTROL_WIRE_FF = 60.0    # sequencer to the array edge, SEN and WCLK trunks
 
 BANNER = "* " + "-" * 76
@@ -153,6 +155,45 @@ KEY_LATCH_COLUMN = 0
 OTHER_ROWS = ROWS - len(SLICE_ROWS)
 
 
+CHANNEL_NETS = {"vbp": "vbp", "vbc": "vbc", "srcon": "srcon", "pre": "pre", "t0": "TRIM_0", "t1": "TRIM_1",
+                "t2": "TRIM_2", "t3": "TRIM_3", "vref": "VREF", "se": "se", "clr": "clr"}
+
+
+def subcircuit(path):
+    """Port list and device lines of the one subcircuit in a block file."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    header = re.search(r"^\.subckt\s+\S+\s+(.*)$", text, re.M | re.I)
+    devices = [line.split("$")[0].split() for line in text.splitlines() if re.match(r"^x", line, re.I)]
+    return header.group(1).split(), devices
+
+
+def channel_gate_loads():
+    """Gate widths that one tcam_channel hangs on each shared net, by device kind and length."""
+    channel_ports, channel_devices = subcircuit(HERE / "tcam_channel.sp")
+    loads = {}
+    for instance in channel_devices:
+        block = instance[-1]
+        block_ports, devices = subcircuit(HERE / f"{block}.sp")
+        connection = dict(zip(block_ports, instance[1:len(block_ports) + 1]))
+        for device in devices:
+            drain, gate, source, bulk, model = device[1:6]
+            if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                continue
+            net = connection.get(gate)
+            if net not in CHANNEL_NETS:
+                continue
+            sizes = dict(field.split("=") for field in device[6:] if "=" in field)
+            width = float(sizes["w"].rstrip("u"))
+            length = float(sizes["l"].rstrip("u"))
+            fingers = int(sizes.get("ng", 1))
+            key = (model, length)
+            entry = loads.setdefault(CHANNEL_NETS[net], {}).setdefault(key, [0.0, 0])
+            entry[0] += width
+            entry[1] += fingers
+    return {net: [(model, width, length, count) for (model, length), (width, count) in sorted(kinds.items())]
+            for net, kinds in sorted(loads.items())}
+
+
 def slice_netlist():
     lines = banner("tcam_slice.sp", "trim slice: reserved, replica, two user rows")
     lines += ["* Rows a and b stand for user words 0 and 1. Their storage and the reserved",
@@ -192,12 +233,14 @@ def slice_netlist():
                          f"ps={2 * (width + 0.34 * OTHER_ROWS):.2f}u pd={2 * (width + 0.34 * OTHER_ROWS):.2f}u")
             lines.append(wire(f"{line}_{column}", f"{line}_{column}", ROWS * COLUMN_WIRE_FF).replace(" vss ", " VSS "))
 
-    lines += ["", "* other rows' channels on SE, VREF, VBP, VBC, PRE and SRCON"]
-    match_line_ff = COLUMNS * ML_WIRE_FF + 40.0
-    for index in range(OTHER_ROWS):
-        row = 2 + index
-        lines.append(channel_line(row, "VPWR").replace(f"flag_{row}", f"oflag_{row}"))
-        lines.append(wire(f"ml_{row}", f"ml_{row}", match_line_ff).replace(" vss ", " VSS "))
+    lines += ["", "* other rows' channels: their gate load on the shared nets, as kit devices"]
+    for net, loads in channel_gate_loads().items():
+        for index, (model, width, length, count) in enumerate(loads):
+            rail = "VSS" if model.endswith("nmos") else "VPWR"
+            total, fingers = width * OTHER_ROWS, count * OTHER_ROWS
+            lines.append(f"xload_{net}_{index} {rail} {net} {rail} {rail} {model} w={total:.2f}u l={length:g}u "
+                         f"ng={fingers} as={total * 0.34:.3f}p ad={total * 0.34:.3f}p "
+                         f"ps={2 * (total + 0.34 * fingers):.2f}u pd={2 * (total + 0.34 * fingers):.2f}u")
 
     lines += ["", "* bias and SE generator"]
     lines.append("xbias IBIAS vbp vbc VREF VPWR VSS tcam_bias")

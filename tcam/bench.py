@@ -5,7 +5,7 @@
 
 Each bench runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's
 header ($SIGNOFF_HEADER) and the listed blocks ($SIGNOFF_NETLIST). Figures go
-to standard output as `bench.name = value`; everything else goes to stderr.
+to standard output as `name = value`; everything else goes to stderr.
 """
 
 import os
@@ -39,8 +39,9 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def figure(bench, name, value, digits=6):
-    print(f"{bench}.{name} = {value:.{digits}g}", flush=True)
+def figure(name, value, digits=6):
+    """One figure on standard output; signoff files it under the bench's name."""
+    print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -131,19 +132,22 @@ class Deck:
     includes: list = field(default_factory=list)
     body: list = field(default_factory=list)
     stop: float = 0.0
-    step: float = 20e-12
+    step: float = 200e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
     options: str = "method=gear reltol=1e-3"
+    uic: bool = False
 
     def text(self, wave_file):
         lines = [self.title, self.header]
         lines += [f".include {path}" for path in self.includes]
         lines += [f".option {self.options}", *self.body]
-        lines += [f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}"]
+        start = " uic" if self.uic else ""
+        lines += [f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}{start}"]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=7", "save " + " ".join(self.saves), "run",
-                  f"wrdata {wave_file} " + " ".join(self.saves), *self.control, ".endc", ".end", ""]
+                  f"wrdata {wave_file} " + " ".join(self.saves), "rusage traniter trantime",
+                  *self.control, ".endc", ".end", ""]
         return "\n".join(lines)
 
 
@@ -163,11 +167,18 @@ def run(deck, folder, name, timeout_s=1800):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice took longer than {timeout_s} s") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    # A failed operating point falls back to a transient one and leaves latches
+    # metastable, so gmin or source stepping that failed voids the run.
     problems = [line for line in (done.stdout + done.stderr).splitlines()
-                if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)
+                if re.search(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", line, re.I)
                 and "no error" not in line.lower()]
     if done.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(problems[:5]))
+    iterations = re.search(r"Transient iterations\s*=\s*(\d+)", done.stdout)
+    seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", done.stdout)
+    if iterations and seconds and int(iterations.group(1)):
+        log(f"{name}: {int(iterations.group(1))} iterations, {float(seconds.group(1)):.1f} s, "
+            f"{1e3 * float(seconds.group(1)) / int(iterations.group(1)):.2f} ms per iteration")
     try:
         return waveform.read_wrdata(folder / wave_file, deck.saves)
     except waveform.MeasurementError as error:

@@ -17,7 +17,6 @@ from .pattern import RESERVED, WIDTH, WORDS, expected_flags
 
 ROWS = 18
 REPLICA = 17
-SA_INSTANCE = "xsa"
 VREF = 0.35
 SETTLE = 20e-9
 OUTPUT_LOAD = "10f"
@@ -74,8 +73,7 @@ class MacroRun:
         body = [line.replace("{vdd}", f"{self.vdd:g}") for line in body]
         saves = ["v(clk)"] + [f"v({name})" for name in outputs] + [f"i(vm_{b})" for b in BRANCHES]
         for row in range(ROWS):
-            saves += [f"v(xdut.flag_{row})", f"v(xdut.xch{row}.{SA_INSTANCE}.outp)",
-                      f"v(xdut.xch{row}.{SA_INSTANCE}.outn)"]
+            saves += [f"v(xdut.flag_{row})"] + search.side_probes(f"xdut.xch{row}")
         includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
                                                   bench.CIRCUIT / "tcam16x16.sp"]
         deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
@@ -102,16 +100,13 @@ def wrong_flags(waves, clock, cycles, vdd):
 
 def search_delays(waves, clock, cycles, vdd, period):
     """Latched-decision delay of every word (and the replica) in every search."""
-    time, clk = waves["time"], waves["v(clk)"]
     delays = []
     for index, cycle in enumerate(cycles):
         if cycle.kind != "search":
             continue
         for row in list(range(WORDS)) + [REPLICA]:
-            decided = search.decision(time, clk, waves[f"v(xdut.xch{row}.{SA_INSTANCE}.outp)"],
-                                      waves[f"v(xdut.xch{row}.{SA_INSTANCE}.outn)"],
-                                      waves[f"v(xdut.flag_{row})"], vdd,
-                                      clock.rise(index) - period / 4, period)
+            decided = search.channel_decision(waves, f"xdut.xch{row}", f"v(xdut.flag_{row})", vdd,
+                                              clock.rise(index) - period / 4, period)
             delays.append((index, row, decided.delay))
     return delays
 

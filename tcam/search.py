@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 """Reads one search out of the waveforms of a sense channel.
 
-A channel's StrongARM raises one of its two outputs on every decision; the
-SR flag moves only where the decision differs from its cleared state. The
-latched decision is the later of the two.
+A channel's StrongARM moves one of its two outputs on every decision (side
+edge 'rise' or 'fall', by the latch's reset state); the SR flag moves only
+where the decision differs from its cleared state. The latched decision is
+the later of the two.
 """
 
 from dataclasses import dataclass
@@ -14,37 +15,62 @@ from . import waveform as wf
 
 SETUP = 0.1e-9           # capture setup before CLK fall
 
+# the StrongARM inside each tcam_channel: both sides held high in reset
+SA_INSTANCE = "xsa"
+SA_SIDES = ("mb", "xb")
+SA_EDGE = "fall"
+
+
+def side_probes(channel):
+    """Vectors of the two latch sides of a channel instance path."""
+    return [f"v({channel}.{SA_INSTANCE}.{side})" for side in SA_SIDES]
+
+
+def channel_decision(waves, channel, flag, vdd, rise_after, period, required=True):
+    """decision() of one channel, from its saved sides and flag."""
+    first, second = side_probes(channel)
+    return decision(waves["time"], waves["v(clk)"], waves[first], waves[second], waves[flag],
+                    vdd, rise_after, period, SA_EDGE, required)
+
 
 @dataclass(frozen=True)
 class Decision:
-    match: bool          # flag high at the deadline
-    decided_at: float    # StrongARM side rising, absolute time
+    match: bool          # flag high at the deadline, as the capture flop sees it
+    decided_at: float    # StrongARM side moving, absolute time; None if it never moved
     latched_at: float    # later of the StrongARM and the flag's last move
     delay: float         # CLK rise 50% to latched decision 50%
+    deadline: float      # capture setup before CLK fall, absolute time
 
 
-def decision(time, clk, outp, outn, flag, vdd, rise_after, period):
-    """The decision of the search whose CLK rises first after rise_after."""
+def decision(time, clk, outp, outn, flag, vdd, rise_after, period, side_edge="rise", required=True):
+    """The decision of the search whose CLK rises first after rise_after.
+
+    With required, a latch that never decides raises MeasurementError;
+    without, the result has decided_at None and the flag as captured.
+    """
     half = vdd / 2
     t_rise = wf.first_crossing(time, clk, half, "rise", after=rise_after)
     t_fall = wf.first_crossing(time, clk, half, "fall", after=t_rise)
     sides = []
     for side in (outp, outn):
         try:
-            sides.append(wf.first_crossing(time, side, half, "rise", after=t_rise, before=t_fall))
+            sides.append(wf.first_crossing(time, side, half, side_edge, after=t_rise, before=t_fall))
         except wf.MeasurementError:
             pass
+    deadline = t_fall - SETUP
+    match = wf.value_at(time, flag, deadline) > half
     if not sides:
-        raise wf.MeasurementError(f"no latch decision between {t_rise:g} and {t_fall:g}")
+        if required:
+            raise wf.MeasurementError(f"no latch decision between {t_rise:g} and {t_fall:g}")
+        return Decision(match, None, None, None, deadline)
     decided = min(sides)
     moves = wf.crossings(time, flag, half, "both")
     moves = moves[(moves > t_rise) & (moves <= t_fall)]
     latched = max(decided, float(moves[-1])) if len(moves) else decided
-    deadline = t_fall - SETUP
-    match = wf.value_at(time, flag, deadline) > half
-    return Decision(match, decided, latched, latched - t_rise)
+    return Decision(match, decided, latched, latched - t_rise, deadline)
 
 
-def window_peak(time, line, t_rise, decided):
-    """Largest match-line voltage from CLK rise to the latch decision."""
-    return wf.window_max(time, line, t_rise, decided)
+def window_peak(time, line, t_rise, result):
+    """Largest match-line voltage from CLK rise to the latch decision (or the deadline)."""
+    stop = result.decided_at if result.decided_at is not None else result.deadline
+    return wf.window_max(time, line, t_rise, stop)

@@ -16,11 +16,10 @@ from .pattern import BASE_KEY, WIDTH
 
 ROWS = {"a": 0, "b": 1, "r": 16, "p": 17}
 FLAG_PIN = {"a": "flag_a", "b": "flag_b", "r": "flag_r", "p": "done"}
-SA_INSTANCE = "xsa"
 FLIP_COLUMN = 0
 VREF = 0.35
 PERIOD = 5e-9
-SETTLE = 20e-9           # bias and decoupling settle before the first search
+SETTLE = 4e-9            # from the operating point to the first search
 
 
 def stored_words():
@@ -68,8 +67,7 @@ def probes(instance):
     for name, row in ROWS.items():
         saves.append(f"v({instance}.ml_{row})")
         saves.append(f"v({FLAG_PIN[name]})")
-        saves.append(f"v({instance}.xch{row}.{SA_INSTANCE}.outp)")
-        saves.append(f"v({instance}.xch{row}.{SA_INSTANCE}.outn)")
+        saves += search.side_probes(f"{instance}.xch{row}")
     return saves
 
 
@@ -121,17 +119,20 @@ def slice_deck(header, corner, searches, vdd, forced=None):
 
 
 def read_searches(waves, clock, searches, vdd):
-    """Decision of every observed row, and each line's peak, per search."""
-    time, clk = waves["time"], waves["v(clk)"]
+    """Decision of every observed row, and each line's peak, per search.
+
+    A latch that never decides (a code too slow for the clock) is read as
+    the capture flop reads its flag at the deadline.
+    """
+    time = waves["time"]
     results = []
     for index, item in enumerate(searches, start=1):
         after = clock.rise(index) - PERIOD / 4
         row_results = {}
         for name, row in ROWS.items():
-            decided = search.decision(time, clk, waves[f"v(xslice.xch{row}.{SA_INSTANCE}.outp)"],
-                                      waves[f"v(xslice.xch{row}.{SA_INSTANCE}.outn)"],
-                                      waves[f"v({FLAG_PIN[name]})"], vdd, after, PERIOD)
-            peak = search.window_peak(time, waves[f"v(xslice.ml_{row})"], clock.rise(index), decided.decided_at)
+            decided = search.channel_decision(waves, f"xslice.xch{row}", f"v({FLAG_PIN[name]})",
+                                              vdd, after, PERIOD, required=False)
+            peak = search.window_peak(time, waves[f"v(xslice.ml_{row})"], clock.rise(index), decided)
             row_results[name] = (decided, peak)
         results.append((item, row_results))
     return results
@@ -149,6 +150,15 @@ def code_results(results):
             entry["miss"] = (not reserved.match) and done.match
     return [trim.CodeResult(code, entry.get("match", False), entry.get("miss", False))
             for code, entry in sorted(by_code.items())]
+
+
+def run_searches(corner, folder, name, vdd, temp, searches, extra=()):
+    """One transient over the searches at vdd and temp; (results, waves, clock)."""
+    header = corner.header_at(vdd, temp) + "\n" + "\n".join(extra)
+    deck, clock = slice_deck(header, corner, searches, vdd)
+    deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
+    waves = bench.run(deck, folder, name)
+    return read_searches(waves, clock, searches, vdd), waves, clock
 
 
 def run_sweep(corner, folder, name, vdd, temp, margins=False, codes=range(trim.CODES), vref=VREF,
@@ -192,7 +202,7 @@ def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF):
     return Point(matching["r"][0].delay, vref - peak, power)
 
 
-TRIP_OFFSETS = [offset * 1e-3 for offset in range(-40, 40, 5)]
+TRIP_OFFSETS = [offset * 1e-3 for offset in range(-30, 35, 5)]
 
 
 def trip_points(corner, folder, code, vdd, temp, vref=VREF):

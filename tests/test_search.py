@@ -62,6 +62,25 @@ def test_decision_after_clock_fall_does_not_count():
         search.decision(TIME, clock(), step(4.0e-9), zero, zero, VDD, 0, 5e-9)
 
 
+def test_undecided_latch_is_read_at_the_deadline_when_allowed():
+    zero = np.zeros_like(TIME)
+    got = search.decision(TIME, clock(), zero, zero, step(2.0e-9), VDD, 0, 5e-9, required=False)
+    assert got.decided_at is None and got.match
+    assert got.deadline == pytest.approx(3.4e-9, abs=2e-12)
+
+
 def test_window_peak_stops_at_the_decision():
-    line = np.interp(TIME, [1e-9, 2e-9, 3e-9], [0, 0.12, 0.5])
-    assert search.window_peak(TIME, line, 1e-9, 2e-9) == pytest.approx(0.12, abs=1e-4)
+    line = np.interp(TIME, [1e-9, 2e-9, 3e-9, 3.4e-9], [0, 0.12, 0.5, 0.6])
+    decided = search.Decision(True, 2e-9, 2e-9, 1e-9, 3.4e-9)
+    undecided = search.Decision(False, None, None, None, 3.4e-9)
+    assert search.window_peak(TIME, line, 1e-9, decided) == pytest.approx(0.12, abs=1e-4)
+    assert search.window_peak(TIME, line, 1e-9, undecided) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_falling_sides_of_a_latch_reset_high():
+    high = np.full_like(TIME, VDD)
+    got = search.decision(TIME, clock(), high, step(2.0e-9, up=False), step(2.2e-9), VDD, 0, 5e-9, "fall")
+    assert got.decided_at == pytest.approx(2.0e-9, abs=2e-12)
+    assert got.delay == pytest.approx(1.2e-9, abs=2e-12)
+    with pytest.raises(wf.MeasurementError):
+        search.decision(TIME, clock(), high, step(2.0e-9, up=False), step(2.2e-9), VDD, 0, 5e-9, "rise")

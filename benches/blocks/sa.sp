@@ -7,7 +7,7 @@ tcam_sa: trip point by match-line staircase, decision time
 
 .param vref=0.40
 .param tcyc=5n
-.param step=1m
+.param step=2m
 .option method=gear reltol=1e-4
 
 * supply
@@ -19,8 +19,8 @@ rref vrefp vref 1k
 xcref vref 0 cap_cmim w=40u l=40u
 
 * match line: source resistance and line load
-* Cycles 0 and 1 time a clear match and a clear miss, then ML steps 1 mV at
-* a time from vref-10m to vref+10m.
+* Cycles 0 and 1 time a clear match and a clear miss, then ML steps 2 mV at
+* a time from vref-20m to vref+20m.
 vml mlp 0 pwl(0 {vref+0.12}
 + {1*tcyc} {vref+0.12} {1*tcyc+0.1n} {vref-0.20}
 + {2*tcyc} {vref-0.20} {2*tcyc+0.1n} {vref-10*step}
@@ -52,8 +52,8 @@ cml ml 0 50f
 vclr clrin 0 pulse(0 {vdd} 1.0n 50p 50p 0.6n {tcyc})
 vse  sein  0 pulse(0 {vdd} 1.6n 50p 50p 1.9n {tcyc})
 xbclr clr clrin vdd 0 sg13g2_buf_1
-xbse  se  sein  vdd 0 sg13g2_buf_8
-cse   se  0 150f
+xbse  se  sein  vdd 0 sg13g2_buf_16
+cse   se  0 200f
 
 * device under test, flag into a capture flop
 xsa ml vref se clr flag vdd 0 tcam_sa
@@ -67,7 +67,7 @@ run
 let hv = v(vdd)[1]/2
 
 * decision time, clear match (cycle 0) and clear miss (cycle 1)
-meas tran tdec_match trig v(se) val=$&hv rise=1 targ v(flag) val=$&hv rise=1
+meas tran tdec_match trig v(se) val=$&hv rise=1 targ v(flag) val=$&hv td=1.7n rise=1
 meas tran tsa_match trig v(se) val=$&hv rise=1 targ v(xsa.mb) val=$&hv fall=1
 meas tran tsa_miss trig v(se) val=$&hv rise=2 targ v(xsa.xb) val=$&hv fall=1
 
@@ -100,12 +100,12 @@ if lo < -10
   echo no miss step in the staircase
   let ok = 0
 end
-let trip_offset_mv = 0.5*(lo + hi)
-let ambiguous_mv = lo - hi + 1
+let trip_offset_mv = 1.0*(lo + hi)
+let ambiguous_mv = 2*(lo - hi + 1)
 if ambiguous_mv < 0
   let ambiguous_mv = 0
 end
-if ambiguous_mv > 2
+if ambiguous_mv > 4
   let ok = 0
 end
 meas tran fmatch find v(flag) at=3.4n

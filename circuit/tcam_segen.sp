@@ -1,0 +1,92 @@
+* ----------------------------------------------------------------------------
+* tcam_segen.sp: replica detector, sense enable and channel controls
+* ----------------------------------------------------------------------------
+.subckt tcam_segen sen rml vref rflag se clr srcon pre vdd vss
+
+* precharge release
+xmpn  pre  sen  vss  vss sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ releases 18 line discharges plus wire
+xmpp  pre  sen  vdd  vdd sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ precharge edge not timed
+
+* sen phases: sampling ends (sw falls), then the reference steps (kick)
+xmbn  senb sen  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
+xmbp  senb sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
+xmdn  sd   senb vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
+xmdp  sd   senb vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
+xmen  kb   sd   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
+xmep  kb   sd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
+xmkn  kick kb   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
+xmkp  kick kb   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
+
+* sample switch: on only while sd and kick are both low
+* nor(sd, kick) opens the switch before kick rises and closes it after kick
+* falls, so the step never draws charge from vref.
+xmw1  sw1  sd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ series pull-up
+xmw2  sw   kick sw1  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ series pull-up
+xmw3  sw   sd   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ opens the switch first
+xmw4  sw   kick vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xmw3
+xms   vth  sw   vref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ minimum: 0.1 fC of injection on 250 fF
+
+* reference step: dSE = vdd * Ck / (Ck + Cp)
+* A capacitive divider on a full-swing edge: ratios of MIM plates do not
+* move with process or temperature, and the step scales only with vdd.
+* The designed step is only 30 mV at 1.2 V. The detector below takes
+* 0.2 to 0.5 ns to answer a 0.5 V/ns ramp, and the lines climb another
+* 150 to 300 mV meanwhile; that lag is the bulk of the matched lines'
+* margin at se, and the step only fixes the order of the two events.
+xck   kick vth  cap_cmim w=2.1u l=2.1u $ Ck 6.9 fF
+xcp   vth  vss  cap_cmim w=12u  l=12u  $ Cp 218 fF with the inverter's gate
+
+* detector, first stage: matched inverters on rml and on vth
+* Inverters, not a PMOS pair: rml crosses near 0.45 V, where a PMOS pair
+* under 1.08 V has under 0.6 V of drive, while an inverter skewed toward
+* its NMOS still switches fast there. Matched, so their outputs cross
+* where rml crosses vth, wherever the pair's own threshold sits.
+xma   oa   rml  vdd  vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ skew: NMOS 2.7 times wider
+xmna  oa   rml  ft   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ small: its Miller load sits on the replica line
+xmb   ob   vth  vdd  vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xma
+xmnb  ob   vth  ft   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xmna
+xmft  ft   clr  vss  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ foot: both inverters on only for the ramp
+
+* detector, second stage: NMOS pair on oa, ob with mirror load
+* out is high while oa is above ob (rml below vth).
+xm2a  ma   oa   t2   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ pair
+xm2b  out  ob   t2   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xm2a
+xmt2  t2   clr  vss  vss sg13_lv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ tail, limits the pair at high input
+xmpa  ma   ma   vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ diode, wide: keeps headroom for the pair
+xmpo  out  ma   vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ mirror
+xmr   out  kick vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds out unfired until the step is in
+xmh1  out  fa   oh   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds out fired once the detector is off
+xmh2  oh   kick vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ armed with the step
+
+* sense enable buffer: se rises when rml passes the threshold
+xmi1n fa   out  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ light load on the detector
+xmi1p fa   out  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ as xmi1n
+xmi2n fb   fa   vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ taper 4
+xmi2p fb   fa   vdd  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ taper 4
+xmi3n se   fb   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u  $ taper 4: 0.2 pF in 50 ps
+xmi3p se   fb   vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=8 as=3.4p  ad=2.72p ps=23.4u  pd=18.72u $ taper 4: rising edge clocks the latches
+
+* clear: sen and not fired
+xmc1p ccb  sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ nand(sen, fb)
+xmc2p ccb  fb   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ clear ends as se starts
+xmc1n ccb  sen  cc1  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ series pull-down
+xmc2n cc1  fb   vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ series pull-down
+xmc3n clr  ccb  vss  vss sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ 18 latch clears plus wire
+xmc3p clr  ccb  vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ clear rise starts the search
+
+* source enable: sen and not rflag
+* The replica's flag from the last search is still high when sen rises.
+* It is ignored until the detector fires (fb low), by which time the
+* clear has reset it, so the sources start without waiting for the clear.
+xmfn  rfb  rflag vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
+xmfp  rfb  rflag vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
+xms1p scb  sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ scb = not(sen and (fb or rfb))
+xms2p scb  fb   sc2  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ series pull-up: turn-off edge
+xms3p sc2  rfb  vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xms2p
+xms1n scb  sen  sc1  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ series pull-down: turn-on edge
+xms2n sc1  fb   vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ parallel pair under sen
+xms3n sc1  rfb  vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xms2n
+xms4n srcon scb vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ 90 gates plus wire
+xms4p srcon scb vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=4 as=4.08p ad=2.72p ps=24.6u  pd=16.4u  $ rising edge starts the sources
+
+.ends tcam_segen
