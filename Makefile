@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists sim trim-macro test unit signoff clean
 
 all: netlists seq
 
@@ -20,6 +20,10 @@ circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp &: circuit/gen_
 # main job: the whole macro at the typical corner
 sim: all
 	signoff sim signoff/tcam16x16.toml macro --corner typ_1p20V_25C
+
+# the tester's trim on the whole macro against the slice's, typical process (recorded)
+trim-macro: all
+	signoff sim signoff/tcam16x16.toml trim_macro --corner typ_1p20V_25C
 
 # unit tests, build from source, then sign-off of every configuration
 test: unit all seq-test signoff

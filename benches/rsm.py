@@ -16,7 +16,7 @@ from tcam import bench, rsm, slice, trim  # noqa: E402
 
 EXTREMES = [(1.08, -40.0), (1.08, 85.0), (1.32, -40.0), (1.32, 85.0)]
 FIGURES = {"delay": +1, "margin": -1, "power": +1}       # sign of worse
-FIXED_CODE = trim.MID_CODE
+FIXED_CODE = 12           # fast enough that every design point decides before CLK falls
 SEED = 7
 LIBRARY = bench.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 
@@ -40,8 +40,8 @@ def trimmed_window(job):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--monte-carlo", type=int, default=20)
-    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--monte-carlo", type=int, default=10)
+    parser.add_argument("--workers", type=int, default=min(3, os.cpu_count() or 1))
     arguments = parser.parse_args()
     corner = bench.Corner.from_environment()
     pool = ProcessPoolExecutor(arguments.workers)

@@ -17,21 +17,23 @@ xsr3 dr3 vss ibias vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u 
 xmr4 dr4 vbp vdd   vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmr0
 xsr4 dr4 vss ibias vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xsr0
 
-* pin filter: vbp follows the pin through a poly resistor
-* The gate draws no current, so the resistor drops nothing; with the
-* decoupling below it keeps pin noise and the pad's own charge off vbp.
-xrf  ibias vbp vss rppd w=0.5u l=20u $ about 10 kOhm
+* pin filter: vbp follows the pin through a held-on pass gate
+* The gates draw no current, so it drops nothing; with the decoupling
+* below it keeps pin noise and the pad's own charge off vbp. A poly
+* resistor here let the operating point solve to a false state.
+xmfp ibias vss vbp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ a few kOhm
+xmfn ibias vdd vbp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmfp
 
 * cascode bias: copy 4 uA, sink it through a high-threshold diode
-* vbc sits one cascode source-gate plus 0.25 V below the unit mirrors'
-* drains, so the mirrors keep 0.25 V at 1.08 V.
+* vbc sits a narrow diode's source-gate below vdd, so the cascodes hold
+* the unit mirrors' drains 0.2 V or more below vdd at 1.08 V cold.
 xmk0 dk0 vbp vdd   vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as a source unit
 xmk1 dk0 vbp vdd   vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmk0: 4 uA in all
 xnk  dk0 dk0 vss   vss sg13_lv_nmos w=1u   l=1u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ diode, long for matching with xnc
 xnc  vbc dk0 vss   vss sg13_lv_nmos w=1u   l=1u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ 4 uA sink
 xmd  vbc vbc vdd   vdd sg13_lv_pmos w=0.3u l=1.5u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode: high source-gate
 
-* decoupling (R9)
+* decoupling
 * vbp and vbc reference vdd, vref references ground like the lines it is
 * compared with.
 xcbp vbp  vdd cap_cmim w=52u l=52u $ 4.1 pF: 130 fC of unit charge per search

@@ -29,18 +29,19 @@ xms   vth  sw   vref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 * reference step: dSE = vdd * Ck / (Ck + Cp)
 * A capacitive divider on a full-swing edge: ratios of MIM plates do not
 * move with process or temperature, and the step scales only with vdd.
-* The designed step is only 30 mV at 1.2 V. The detector below takes
-* 0.2 to 0.5 ns to answer a 0.5 V/ns ramp, and the lines climb another
-* 150 to 300 mV meanwhile; that lag is the bulk of the matched lines'
-* margin at se, and the step only fixes the order of the two events.
+* The designed step is 30 mV at 1.2 V. The detector answers a 0.5 V/ns
+* ramp 0.1 to 0.35 ns after the crossing and the lines climb on meanwhile;
+* that lag is most of the matched lines' margin at se, and the step only
+* makes sure se can never come before the lines pass vref.
 xck   kick vth  cap_cmim w=2.1u l=2.1u $ Ck 6.9 fF
 xcp   vth  vss  cap_cmim w=12u  l=12u  $ Cp 218 fF with the inverter's gate
 
 * detector, first stage: matched inverters on rml and on vth
 * Inverters, not a PMOS pair: rml crosses near 0.45 V, where a PMOS pair
 * under 1.08 V has under 0.6 V of drive, while an inverter skewed toward
-* its NMOS still switches fast there. Matched, so their outputs cross
-* where rml crosses vth, wherever the pair's own threshold sits.
+* its NMOS still has gain there. Matched, so their outputs cross where rml
+* crosses vth wherever their own threshold sits. Kept small: the rml
+* inverter's Miller capacitance loads the replica line.
 xma   oa   rml  vdd  vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ skew: NMOS 2.7 times wider
 xmna  oa   rml  ft   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ small: its Miller load sits on the replica line
 xmb   ob   vth  vdd  vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xma
@@ -51,7 +52,7 @@ xmft  ft   clr  vss  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=1
 * out is high while oa is above ob (rml below vth).
 xm2a  ma   oa   t2   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ pair
 xm2b  out  ob   t2   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xm2a
-xmt2  t2   clr  vss  vss sg13_lv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ tail, limits the pair at high input
+xmt2  t2   clr  vss  vss sg13_lv_nmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ tail: long, limits the pair when oa, ob sit high
 xmpa  ma   ma   vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ diode, wide: keeps headroom for the pair
 xmpo  out  ma   vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ mirror
 xmr   out  kick vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds out unfired until the step is in
@@ -59,12 +60,12 @@ xmh1  out  fa   oh   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68
 xmh2  oh   kick vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ armed with the step
 
 * sense enable buffer: se rises when rml passes the threshold
-xmi1n fa   out  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ light load on the detector
-xmi1p fa   out  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ as xmi1n
-xmi2n fb   fa   vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ taper 4
-xmi2p fb   fa   vdd  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ taper 4
-xmi3n se   fb   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u  $ taper 4: 0.2 pF in 50 ps
-xmi3p se   fb   vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=8 as=3.4p  ad=2.72p ps=23.4u  pd=18.72u $ taper 4: rising edge clocks the latches
+xmi1n fa   out  vss  vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u  pd=2.08u  $ light load on the detector
+xmi1p fa   out  vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ fa's rising edge is the timed one
+xmi2n fb   fa   vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ taper 3; fb's falling edge is timed
+xmi2p fb   fa   vdd  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ reset edge
+xmi3n se   fb   vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ reset edge
+xmi3p se   fb   vdd  vdd sg13_lv_pmos w=24u  l=0.13u ng=8 as=5.1p  ad=4.08p ps=33.4u  pd=26.72u $ rising edge clocks 18 latches: 0.2 pF in 50 ps
 
 * clear: sen and not fired
 xmc1p ccb  sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ nand(sen, fb)
@@ -87,6 +88,6 @@ xms1n scb  sen  sc1  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68
 xms2n sc1  fb   vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ parallel pair under sen
 xms3n sc1  rfb  vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xms2n
 xms4n srcon scb vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ 90 gates plus wire
-xms4p srcon scb vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=4 as=4.08p ad=2.72p ps=24.6u  pd=16.4u  $ rising edge starts the sources
+xms4p srcon scb vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ rising edge starts the sources
 
 .ends tcam_segen

@@ -33,7 +33,8 @@ xmg3m g3   t3   vss  vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08
 * The switch sits below the mirror and above the cascode, so its gate
 * charge never reaches the match line.
 
-* base: 14 units, always on
+* base: 20 units, always on
+* 20 units put the window's timing edge near code 8 at ss 1.08 V 85 C.
 xmub0 db0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ unit: 2 uA
 xmsb0 db0 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 5 mV drop at 2 uA
 xmub1 db1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -62,6 +63,18 @@ xmub12 db12 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68
 xmsb12 db12 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 xmub13 db13 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 xmsb13 db13 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub14 db14 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmsb14 db14 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub15 db15 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmsb15 db15 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub16 db16 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmsb16 db16 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub17 db17 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmsb17 db17 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub18 db18 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmsb18 db18 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub19 db19 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmsb19 db19 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * bit 0: 1 unit
 xmu0_0 d0_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -102,7 +115,7 @@ xmu3_7 d3_7 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68
 xms3_7 d3_7 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * cascode and discharge
-xmc  ml   vbc  sa  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ 0.15 V overdrive at 58 uA, 4 fF on ML
+xmc  ml   vbc  sa  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ 0.2 V overdrive at 67 uA, 4 fF on ML
 xmp  ml   pre  vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 60 fF to ground in 0.2 ns, little ML load
 
 .ends tcam_src

@@ -135,7 +135,7 @@ class Deck:
     step: float = 200e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
-    options: str = "method=gear reltol=1e-3"
+    options: str = "method=trap reltol=1e-3"
     uic: bool = False
 
     def text(self, wave_file):

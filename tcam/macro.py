@@ -18,7 +18,7 @@ from .pattern import RESERVED, WIDTH, WORDS, expected_flags
 ROWS = 18
 REPLICA = 17
 VREF = 0.35
-SETTLE = 20e-9
+SETTLE = 4e-9            # from the operating point to the first edge
 OUTPUT_LOAD = "10f"
 BRANCHES = ["seq", "drv", "ch", "ref", "arr"]
 
@@ -50,11 +50,25 @@ class MacroRun:
     vdd: float
     code: int
     vref: float = VREF
+    storage: dict = None         # {row: (data, care)} set by .ic instead of written
+    codes: list = None           # trim code of each cycle, stepped in the precharge before it
+    vrefs: list = None           # VREF of each cycle, stepped likewise
 
     def deck(self, header, corner):
         clock = bench.Clock(self.period, start=SETTLE)
+        codes = self.codes or [self.code] * len(self.cycles)
+        vrefs = self.vrefs or [self.vref] * len(self.cycles)
+
+        def before(index):                           # precharge ahead of cycle index
+            return clock.fall(index - 1) + 0.2e-9
+
+        points = [(0.0, vrefs[0])]
+        for index in range(1, len(self.cycles)):
+            if vrefs[index] != vrefs[index - 1]:
+                points += [(before(index), vrefs[index - 1]), (before(index) + 0.1e-9, vrefs[index])]
         body = ["vsupply vpwr 0 {vdd}", "ibias ibias 0 10u",
-                f"v_vref vref_src 0 {self.vref}", "r_vref vref_src vref 100"]
+                "v_vref vref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")",
+                "r_vref vref_src vref 100"]
         for branch in BRANCHES:                      # ammeters: current into the macro is negative
             body.append(f"vm_{branch} vdd_{branch} vpwr 0")
         body += bench.pin_source("clk", "clk", clock.events(len(self.cycles) + 1), 0, self.vdd)
@@ -64,14 +78,17 @@ class MacroRun:
                       for index, levels in enumerate(history) if index > 0]
             body += bench.pin_source(pin, pin, events, history[0][pin], self.vdd)
         for bit in range(4):
-            body += bench.pin_source(f"trim{bit}", f"trim_{bit}", [], (self.code >> bit) & 1, self.vdd)
+            events = [(before(index), (codes[index] >> bit) & 1) for index in range(1, len(self.cycles))]
+            body += bench.pin_source(f"trim{bit}", f"trim_{bit}", events, (codes[0] >> bit) & 1, self.vdd)
         outputs = [f"match_{i}" for i in range(WORDS)] + ["match_rsv", "err"]
         body += [f"c_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs]
         body.append("xdut " + " ".join(pins()) + " " + " ".join(f"trim_{b}" for b in range(4))
                     + " ibias vref " + " ".join(outputs)
                     + " vdd_seq vdd_drv vdd_ch vdd_ref vdd_arr 0 tcam16x16")
+        for row, (data, care) in (self.storage or {}).items():
+            body += storage_ic(f"xdut.xarr.xc{row}", data, care)
         body = [line.replace("{vdd}", f"{self.vdd:g}") for line in body]
-        saves = ["v(clk)"] + [f"v({name})" for name in outputs] + [f"i(vm_{b})" for b in BRANCHES]
+        saves = ["v(clk)", "v(vref)"] + [f"v({name})" for name in outputs] + [f"i(vm_{b})" for b in BRANCHES]
         for row in range(ROWS):
             saves += [f"v(xdut.flag_{row})"] + search.side_probes(f"xdut.xch{row}")
         includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
@@ -79,6 +96,17 @@ class MacroRun:
         deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
                           stop=clock.fall(len(self.cycles) - 1) + 1.5e-9, saves=saves)
         return deck, clock
+
+
+def storage_ic(prefix, data, care):
+    """.ic lines that store one ternary word in a row's cells (prefix xdut.xarr.xc<row>)."""
+    lines = []
+    for column in range(WIDTH):
+        bit, cared = (data >> column) & 1, (care >> column) & 1
+        x, y = bit and cared, cared and not bit
+        for node, level in (("x", x), ("xb", not x), ("y", y), ("yb", not y)):
+            lines.append(f".ic v({prefix}_{column}.{node})={{{int(level)}*vdd}}")
+    return lines
 
 
 def wrong_flags(waves, clock, cycles, vdd):

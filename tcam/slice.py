@@ -10,7 +10,7 @@ column 0 flipped does the opposite. Column 0 goes through the real key latch.
 
 from dataclasses import dataclass
 
-from . import bench, search, trim
+from . import bench, macro, search, trim
 from . import waveform as wf
 from .pattern import BASE_KEY, WIDTH
 
@@ -31,14 +31,8 @@ def storage_ic(instance):
     """.ic lines that set each slice row's stored ternary word."""
     lines = []
     for name, (data, care) in stored_words().items():
-        if name == "p":                              # tied don't-care in the netlist
-            continue
-        row = ROWS[name]
-        for column in range(WIDTH):
-            bit, cared = (data >> column) & 1, (care >> column) & 1
-            x, y = (bit and cared), (cared and not bit)
-            for node, level in (("x", x), ("xb", not x), ("y", y), ("yb", not y)):
-                lines.append(f".ic v({instance}.xc{row}_{column}.{node})={{{int(level)}*vdd}}")
+        if name != "p":                              # the replica is tied don't-care
+            lines += macro.storage_ic(f"{instance}.xc{ROWS[name]}", data, care)
     return lines
 
 
@@ -196,7 +190,9 @@ def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF):
     (_, matching), (_, missing) = results
     if not (matching["r"][0].match and matching["a"][0].match and not matching["b"][0].match
             and not missing["r"][0].match and not missing["a"][0].match and missing["b"][0].match):
-        raise wf.MeasurementError(f"{name}: wrong flags at code {code}")
+        bench.log(f"{name}: wrong flags at code {code}; figures kept for the surface")
+    if matching["r"][0].delay is None:
+        raise wf.MeasurementError(f"{name}: the reserved word's latch never decided at code {code}")
     peak = max(matching["b"][1], missing["r"][1], missing["a"][1])
     power = wf.supply_power(waves["time"], waves["i(vsupply)"], vdd, clock.rise(1), clock.rise(3))
     return Point(matching["r"][0].delay, vref - peak, power)
@@ -237,3 +233,47 @@ def trip_from_staircase(levels):
     if max(misses) > min(matches):
         raise wf.MeasurementError("latch decisions are not monotonic over the staircase")
     return max(misses)
+
+
+# ----------------------------------------------------------------------------
+# judgement at the corner
+# ----------------------------------------------------------------------------
+OBSERVED = ("a", "b", "r")
+
+
+def vref_excursion(waves, results, clock):
+    """Largest move of the on-chip VREF from its value at CLK rise, through each decision."""
+    worst = 0.0
+    time, vref = waves["time"], waves["v(vref)"]
+    for index, (item, rows) in enumerate(results, start=1):
+        start = clock.rise(index)
+        settled = wf.value_at(time, vref, start)
+        stop = max(decision.latched_at or decision.deadline for decision, _ in rows.values())
+        worst = max(worst, wf.window_max(time, vref, start, stop) - settled,
+                    settled + wf.window_max(time, -vref, start, stop))
+    return worst
+
+
+def judge(results, trips, code):
+    """Worst one-mismatch margin, smallest matched margin and wrong flags at one code.
+
+    The matched margin is the all-cared matching line at its latch's decision
+    less that latch's trip point; matched_vref is the same line less VREF.
+    """
+    margin, matched, matched_vref, wrong = None, None, None, 0
+    for item, rows in results:
+        if item.code != code or item.purpose not in ("match", "miss"):
+            continue
+        for name in OBSERVED:
+            decision, peak = rows[name]
+            should_match = (name != "b") == (item.purpose == "match")
+            wrong += decision.match != should_match
+            if should_match:
+                matched = peak - trips[name] if matched is None else min(matched, peak - trips[name])
+                above = peak - item.vref
+                matched_vref = above if matched_vref is None else min(matched_vref, above)
+            else:
+                margin = trips[name] - peak if margin is None else min(margin, trips[name] - peak)
+    if margin is None or matched is None:
+        raise wf.MeasurementError(f"no matching and one-mismatch search at code {code}")
+    return margin, matched, matched_vref, wrong

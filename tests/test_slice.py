@@ -69,3 +69,53 @@ def test_storage_sets_every_cell_of_the_stored_rows():
     flipped = [line for line in lines if "xc1_0." in line]
     kept = [line for line in lines if "xc0_0." in line]
     assert flipped != kept
+
+
+def row(match, peak):
+    return search.Decision(match, 1e-9, 1e-9, 1e-9, 2e-9), peak
+
+
+def judged_searches(a_miss_peak, r_miss_peak, b_match_flag=False):
+    flipped = slice.BASE_KEY ^ 1
+    return [
+        (slice.Search(7, slice.BASE_KEY, VREF, "match"),
+         {"a": row(True, 0.52), "b": row(b_match_flag, 0.12), "r": row(True, 0.50), "p": row(True, 0.5)}),
+        (slice.Search(7, flipped, VREF, "miss"),
+         {"a": row(False, a_miss_peak), "b": row(True, 0.49), "r": row(False, r_miss_peak), "p": row(True, 0.5)}),
+        (slice.Search(8, flipped, VREF, "miss"),
+         {"a": row(False, 0.30), "b": row(True, 0.49), "r": row(False, 0.30), "p": row(True, 0.5)}),
+    ]
+
+
+def test_judge_takes_each_row_against_its_own_trip_point():
+    trips = {"a": VREF - 0.025, "b": VREF, "r": VREF + 0.010}
+    margin, matched, matched_vref, wrong = slice.judge(judged_searches(0.185, 0.14), trips, 7)
+    assert margin * 1e3 == pytest.approx(140, abs=1e-6)          # row a: 325 mV trip less 185 mV
+    assert matched * 1e3 == pytest.approx(140, abs=1e-6)         # row r: 500 mV less 360 mV trip
+    assert matched_vref * 1e3 == pytest.approx(140, abs=1e-6)      # row b: 490 mV less VREF
+    assert wrong == 0
+
+
+def test_judge_worst_row_in_either_order():
+    trips = {"a": VREF, "b": VREF, "r": VREF}
+    first = slice.judge(judged_searches(0.20, 0.15), trips, 7)[0]
+    second = slice.judge(judged_searches(0.15, 0.20), trips, 7)[0]
+    assert first == pytest.approx(second) == pytest.approx(0.15)
+
+
+def test_judge_counts_a_wrong_flag_and_needs_its_code():
+    trips = {"a": VREF, "b": VREF, "r": VREF}
+    assert slice.judge(judged_searches(0.2, 0.2, b_match_flag=True), trips, 7)[3] == 1
+    with pytest.raises(wf.MeasurementError):
+        slice.judge(judged_searches(0.2, 0.2), trips, 3)
+
+
+def test_vref_excursion_of_a_known_dip():
+    import numpy as np
+    clock = slice.bench.Clock(5e-9, start=4e-9)
+    time = np.linspace(0, 20e-9, 20001)
+    vref = np.full_like(time, VREF) - 0.008 * np.exp(-((time - 9.8e-9) / 0.1e-9) ** 2)
+    decision = search.Decision(True, 10.5e-9, 10.6e-9, 1.6e-9, 11.4e-9)
+    results = [(slice.Search(0, 0, VREF, "match"), {"r": (decision, 0.5)})]
+    got = slice.vref_excursion({"time": time, "v(vref)": vref}, results, clock)
+    assert got * 1e3 == pytest.approx(8, abs=0.05)

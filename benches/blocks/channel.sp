@@ -387,22 +387,25 @@ echo "sen_to_done_ns = $&sen_to_done_ns"
 echo "sen_to_miss_ns = $&sen_to_miss_ns"
 echo "clk_to_last_decision_ns = $&clk_to_flag_ns"
 
-* matched line above vref at se (R11), one-mismatch line through the window
+* matched line above vref at se, one-mismatch line through the window
 meas tran vmse find v(mlm) at=$&tse
 meas tran vrse find v(vref) at=$&tse
 meas tran vrplse find v(mlr) at=$&tse
 let match_minus_vref_mv = (vmse - vrse)*1000
 let replica_minus_vref_mv = (vrplse - vrse)*1000
 meas tran vxpk max v(mlx) from=$&tsen to=$&tmiss
+meas tran vxpks max v(mlx) from=$&tse to=$&tmiss
 meas tran vrsen find v(vref) at=$&tsen
 let miss_peak_mv = vxpk*1000
+let miss_peak_sense_mv = vxpks*1000
 let miss_margin_mv = (vrsen - vxpk)*1000
 echo "match_minus_vref_mv = $&match_minus_vref_mv"
 echo "replica_minus_vref_mv = $&replica_minus_vref_mv"
 echo "miss_peak_mv = $&miss_peak_mv"
+echo "miss_peak_sense_mv = $&miss_peak_sense_mv"
 echo "miss_margin_mv = $&miss_margin_mv"
 
-* shared nets during the search: sen rise to the last decision (R9)
+* shared nets during the search: sen rise to the last decision
 meas tran vrmax max v(vref) from=$&tsen to=$&tend
 meas tran vrmin min v(vref) from=$&tsen to=$&tend
 meas tran vbp0 find v(vbp) at=$&tsen
@@ -504,6 +507,13 @@ let k = 0
 while k < 16
   let codes_match = codes_match + passm[k]*2^k
   let codes_miss = codes_miss + passx[k]*2^k
+  let k = k + 1
+end
+let k = 0
+while k < 16
+  if passm[k]*passx[k] > 0
+    echo "trim code $&k passes"
+  end
   let k = k + 1
 end
 echo "trim_match_mask = $&codes_match"

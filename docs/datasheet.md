@@ -1,0 +1,47 @@
+# tcam16x16 datasheet
+
+## 1. Description
+
+tcam16x16 is a 16-word by 16-bit ternary CAM hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C). One search per clock compares KEY with every stored word and returns all match flags at the falling edge of the same clock. A word is stored as data and care bits; a care bit of 0 stores don't-care. Match lines are sensed by a current race, trimmed by a 4-bit code that the tester procedure of section 5 picks once per die.
+
+## 2. Pins
+
+The macro's pins are listed in the table below.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | 200 MHz rated, 50% duty; evaluation while high, precharge while low |
+| RST_N | in | synchronous reset, held low from CLK rise to CLK fall; clears valid bits, MATCH and ERR |
+| CMD_SEARCH, CMD_WRITE | in | command of the cycle, set up before CLK rise; both high, or a write with ADDR above 16, is refused and sets ERR |
+| ADDR[4:0] | in | write address: 0 to 15 user words, 16 the reserved trim word |
+| WDATA[15:0], WCARE[15:0] | in | word to write; WCARE bit 0 stores don't-care |
+| KEY[15:0] | in | search key, held in latches transparent while CLK is low |
+| TRIM[3:0] | in | static trim code, one for the whole macro |
+| IBIAS | in | bias current, 10 uA sunk from the pin |
+| VREF | in | latch reference, 0.35 V, decoupled on chip |
+| MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search |
+| ERR | out | this cycle's command was refused, or its sense enable never fired |
+| VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
+
+## 3. Operation
+
+While CLK is low the match lines are held at ground, the sources are off and the key latches are open, so the search lines settle to the next key. At CLK rise a search command raises SEN through a kit clock gate and buffer. SEN releases the match lines and turns on every row's source; the latches' flags are cleared while SEN is high and SE is still low. Matched lines ramp at I/C_ML, and a line with a mismatch settles at I R_stack. The replica word, stored don't-care by hard ties, fires SE when its line passes VREF + dSE, and every StrongARM latch compares its line with VREF. The replica's own decision is DONE; the sources turn off after it. At CLK fall the sequencer captures the flags and DONE. A search without DONE by then gives MATCH = 0 and ERR = 1.
+
+A write raises one word line through the write clock gate and the decoded row select while the bit-line drivers hold the word. The address and data latches open only once CLK and the buffered write clock are both low, so new inputs cannot reach a word line that is still high.
+
+## 4. Characteristics
+
+RESULTS_TABLE
+
+## 5. Trim procedure
+
+The tester trims at 1.08 V and 85 C, where the search is slowest and the miss level highest. The reserved word 16 is written with a key K, every bit cared. For each code from 0 to 15, at 200 MHz:
+
+1. Search K with VREF at its nominal value. The code passes this step if MATCH_RSV = 1 and ERR = 0.
+2. Search K with one bit flipped, with VREF lowered by G = 200 mV. The code passes this step if MATCH_RSV = 0 and ERR = 0.
+
+The window is the widest run of codes that pass both steps (the lowest of equally wide runs), and the code is its centre, the lower of two centres. If no code passes, the die is rejected. The procedure is tcam/trim.py; its tests are tests/test_trim.py.
+
+## 6. Verification
+
+Each figure of section 4 names the bench that made it. The benches are command benches of signoff/tcam16x16.toml, run by `signoff run` at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Every bench first trims its die on the trim slice at 1.08 V and 85 C, with the corner's process and the same mismatch seed, and then judges the die at the corner's own supply and temperature.
