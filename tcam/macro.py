@@ -6,7 +6,8 @@ channels, bias and SE generator, run through a list of cycles.
 
 Every input pin changes HOLD after CLK rise for the next cycle, so each
 cycle's inputs are set up for a whole clock before they are used and change
-while the current cycle's word line or search is under way.
+while the current cycle's word line or search is under way. RST_N alone
+changes HOLD after CLK fall: a reset is held from CLK rise to CLK fall.
 """
 
 from dataclasses import dataclass
@@ -74,7 +75,8 @@ class MacroRun:
         body += bench.pin_source("clk", "clk", clock.events(len(self.cycles) + 1), 0, self.vdd)
         history = [cycle_levels(cycle) for cycle in self.cycles]
         for pin in pins()[1:]:
-            events = [(clock.rise(index - 1) + bench.HOLD, levels[pin])
+            edge = clock.fall if pin == "rst_n" else clock.rise
+            events = [(edge(index - 1) + bench.HOLD, levels[pin])
                       for index, levels in enumerate(history) if index > 0]
             body += bench.pin_source(pin, pin, events, history[0][pin], self.vdd)
         for bit in range(4):

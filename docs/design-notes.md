@@ -17,3 +17,19 @@ Each entry is a design failure met while building the macro, with its cause and 
 **One tie cell per constant.** Synthesis made 37 tiehi cells. Fix: one shared cell.
 
 **Weak inverted clock.** The synthesised inv_1 drove 34 clock pins. Fix: an instantiated inv_4.
+
+## 3. Sense channel, bias and SE generator
+
+**False operating point through the bias pin filter.** A 10 kOhm poly resistor between IBIAS and VBP, with VBP's 4.1 pF decoupling, let the whole macro's operating point solve to a state with VBP near the supply and every source off, and the transient then started from it. Fix: the filter is a held-on pass gate of minimum devices (a few kOhm, no DC drop), with which the operating point solves to the biased state (tcam_bias).
+
+**Trim window's timing edge too high.** With 14 base units the codes that met the deadline at ss 1.08 V 85 C started near the top of the DAC, leaving no room above them for the process. Fix: 20 base units of 2 uA; the cascode's overdrive comment follows (0.2 V at 67 uA). At typical process the window now runs from code 0 (see section 4 of the datasheet for the measured windows).
+
+**Sense enable step set by device thresholds.** A step made by a skewed comparator moved with process and temperature, so the matched lines' margin at SE moved with it. Fix: the step is a capacitive divider of MIM plates kicked by a full-swing edge after the reference is sampled (dSE = VDD Ck/(Ck+Cp), 33 mV at 1.2 V in the segen block bench), and the detector compares the replica line with the sampled, stepped reference through two matched inverters, so their own thresholds cancel.
+
+## 4. Whole macro
+
+**Run time.** The first whole-macro run used gear integration with reltol 1e-4 and a start with uic: the bias decoupling took most of the run to settle, and one run took over 25 minutes. Fixes: the run starts from the operating point with the stored words set by .ic where a bench does not write them (power), trapezoidal integration with reltol 1e-3, 4 ns of settling before the first edge. Measured figures are in the README.
+
+**A missing crossing read as a decision.** The first delay measurement took the first crossing of either latch side after SE, and a latch that never decided gave no error. Fix: tcam/search.py requires the falling side before the deadline and fails the run when there is none (tests/test_search.py).
+
+**Reset released before CLK fall.** The flags are cleared at CLK fall under RST_N, and the first macro bench raised RST_N 0.3 ns after CLK rise with the other pins, so the clear was never seen at transistor level. Fix: RST_N is held low through the reset cycle's CLK fall, as the datasheet states.
