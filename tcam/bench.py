@@ -135,7 +135,7 @@ class Deck:
     step: float = 200e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
-    options: str = "method=trap reltol=1e-3"
+    options: str = "method=gear reltol=1e-3 klu"
     uic: bool = False
 
     def text(self, wave_file):
@@ -151,7 +151,7 @@ class Deck:
         return "\n".join(lines)
 
 
-def run(deck, folder, name, timeout_s=1800):
+def run(deck, folder, name, timeout_s=3300):
     """Run one deck in folder; returns the waveforms read back."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -164,7 +164,10 @@ def run(deck, folder, name, timeout_s=1800):
     try:
         done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, env=environ,
                               capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
+    except subprocess.TimeoutExpired as expired:
+        parts = [part if isinstance(part, bytes) else part.encode()
+                 for part in (expired.stdout, expired.stderr) if part]
+        (folder / f"{name}.log").write_bytes(b"".join(parts))
         raise SimulationError(f"{name}: ngspice took longer than {timeout_s} s") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     # A failed operating point falls back to a transient one and leaves latches

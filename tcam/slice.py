@@ -198,7 +198,11 @@ def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF):
     return Point(matching["r"][0].delay, vref - peak, power)
 
 
-TRIP_OFFSETS = [offset * 1e-3 for offset in range(-30, 35, 5)]
+# Forced match-line levels about VREF, one a search: 5 mV steps over +-45 mV.
+# The sa block bench's four mismatch samples at ss 1.08 V 85 C trip 1 to
+# 11 mV above VREF, and the slice's plain runs trip 0 to 10 mV below it, so
+# the range leaves more than 30 mV beyond the spread seen on either side.
+TRIP_OFFSETS = [offset * 1e-3 for offset in range(-45, 50, 5)]
 
 
 def trip_points(corner, folder, code, vdd, temp, vref=VREF):
