@@ -45,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # a bench that cannot finish fails its run
-        bench.log(f"macro bench failed: {error}")
-        sys.exit(1)
+    bench.guarded(main, "macro")

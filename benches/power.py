@@ -44,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        bench.log(f"power bench failed: {error}")
-        sys.exit(1)
+    bench.guarded(main, "power")

@@ -98,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        bench.log(f"rsm bench failed: {error}")
-        sys.exit(1)
+    bench.guarded(main, "rsm")

@@ -56,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        bench.log(f"trim_macro bench failed: {error}")
-        sys.exit(1)
+    bench.guarded(main, "trim_macro")

@@ -39,6 +39,15 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def guarded(main, name):
+    """Runs a bench's main; a bench that cannot finish fails its run."""
+    try:
+        main()
+    except Exception as error:
+        log(f"{name} bench failed: {error}")
+        sys.exit(1)
+
+
 def figure(name, value, digits=6):
     """One figure on standard output; signoff files it under the bench's name."""
     print(f"{name} = {value:.{digits}g}", flush=True)
