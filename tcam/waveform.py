@@ -136,20 +136,8 @@ def value_at(time, value, at):
 # window statistics
 # ----------------------------------------------------------------------------
 
-def window_max(time, value, start, stop):
-    """Largest value over [start, stop], the window's ends interpolated."""
-    time, value = _pair(time, value)
-    if not start < stop:
-        raise MeasurementError(f"empty window {start:g} to {stop:g}")
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} leaves the record")
-    inside = value[(time > start) & (time < stop)]
-    ends = np.interp([start, stop], time, value)
-    return float(max(ends.max(), inside.max() if len(inside) else -math.inf))
-
-
-def average(time, value, start, stop):
-    """Time average over [start, stop] by the trapezoidal rule."""
+def _window(time, value, start, stop):
+    """Samples over [start, stop], with the ends interpolated into the record."""
     time, value = _pair(time, value)
     if not start < stop:
         raise MeasurementError(f"empty window {start:g} to {stop:g}")
@@ -158,6 +146,17 @@ def average(time, value, start, stop):
     keep = (time > start) & (time < stop)
     t = np.concatenate(([start], time[keep], [stop]))
     v = np.concatenate((np.interp([start], time, value), value[keep], np.interp([stop], time, value)))
+    return t, v
+
+
+def window_max(time, value, start, stop):
+    """Largest value over [start, stop], the window's ends interpolated."""
+    return float(_window(time, value, start, stop)[1].max())
+
+
+def average(time, value, start, stop):
+    """Time average over [start, stop] by the trapezoidal rule."""
+    t, v = _window(time, value, start, stop)
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
