@@ -144,7 +144,7 @@ class Deck:
     step: float = 200e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
-    options: str = "method=gear reltol=1e-3 klu"
+    options: str = "method=gear reltol=1e-3"
     uic: bool = False
 
     def text(self, wave_file):

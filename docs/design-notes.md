@@ -30,7 +30,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Run time.** The first whole-macro run used gear integration with reltol 1e-4 and a start with uic: the bias decoupling took most of the run to settle, and one run took over 25 minutes. Fixes: the run starts from the operating point with the stored words set by .ic where a bench does not write them (power), and 4 ns of settling before the first edge. Measured figures are in the README.
 
-**Latch decisions decided by the integrator.** To save time the benches were moved to trapezoidal integration with reltol 1e-3. The latch trip staircase then came out non-monotonic (at typical, no mismatch, the latches alternated between match and miss from one search to the next with the line 25 mV below VREF), and the whole macro at typical gave 152 wrong flags with ERR set on every search: the replica's latch read its line, 30 to 60 mV above VREF, as a miss. The waveform held four time points across the 350 ps of a decision, so the latch's regeneration was set by the local truncation error, not by its inputs. The same trip deck under gear with reltol 1e-4 was monotonic; gear with reltol 1e-3 gave the same trip points on a mismatch sample at ss 1.08 V 85 C and one 5 mV step lower at typical than trapezoidal with trtol 1 or reltol 1e-4, for 1.36 times the iterations of the trapezoidal run (2 times for trtol 1). Fix: every run uses gear with reltol 1e-3, with KLU (same iterations and trip points, about 20% less time on the slice).
+**Latch decisions decided by the integrator.** To save time the benches were moved to trapezoidal integration with reltol 1e-3. The latch trip staircase then came out non-monotonic (at typical, no mismatch, the latches alternated between match and miss from one search to the next with the line 25 mV below VREF), and the whole macro at typical gave 152 wrong flags with ERR set on every search: the replica's latch read its line, 30 to 60 mV above VREF, as a miss. The waveform held four time points across the 350 ps of a decision, so the latch's regeneration was set by the local truncation error, not by its inputs. The same trip deck under gear with reltol 1e-4 was monotonic; gear with reltol 1e-3 gave the same trip points on a mismatch sample at ss 1.08 V 85 C and one 5 mV step lower at typical than trapezoidal with trtol 1 or reltol 1e-4, for 1.36 times the iterations of the trapezoidal run (2 times for trtol 1). Fix: every run uses gear with reltol 1e-3. KLU gave the same trip points in about 20% less time on the trip deck, but stopped the trim sweep with a singular matrix at the operating point (on a search line whose key passes through a kit latch), so the default solver stays.
 
 **A missing crossing read as a decision.** The first delay measurement took the first crossing of either latch side after SE, and a latch that never decided gave no error. Fix: tcam/search.py requires the falling side before the deadline and fails the run when there is none (tests/test_search.py).
 
