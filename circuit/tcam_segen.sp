@@ -24,40 +24,34 @@ xmw1  sw1  sd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68
 xmw2  sw   kick sw1  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ series pull-up
 xmw3  sw   sd   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ opens the switch first
 xmw4  sw   kick vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xmw3
-xms   vth  sw   vref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ minimum: 0.1 fC of injection on 250 fF
+xms   vth  sw   vref vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ tracks a 200 mV step of vref within the 2.3 ns precharge (0.3 ns); 0.5 fC of injection on 250 fF
 
 * reference step: dSE = vdd * Ck / (Ck + Cp)
 * A capacitive divider on a full-swing edge: ratios of MIM plates do not
 * move with process or temperature, and the step scales only with vdd.
-* The designed step is 30 mV at 1.2 V. The detector answers a 0.5 V/ns
-* ramp 0.1 to 0.35 ns after the crossing and the lines climb on meanwhile;
-* that lag is most of the matched lines' margin at se, and the step only
-* makes sure se can never come before the lines pass vref.
+* The designed step is 30 mV at 1.2 V. The detector answers some time
+* after the crossing and the lines climb on meanwhile; that lag is most of
+* the matched lines' margin at se, and the step only makes sure se can
+* never come before the lines pass vref.
 xck   kick vth  cap_cmim w=2.1u l=2.1u $ Ck 6.9 fF
-xcp   vth  vss  cap_cmim w=12u  l=12u  $ Cp 218 fF with the inverter's gate
+xcp   vth  vss  cap_cmim w=12u  l=12u  $ Cp 218 fF with the pair's gate
 
-* detector, first stage: matched inverters on rml and on vth
-* Inverters, not a PMOS pair: rml crosses near 0.45 V, where a PMOS pair
-* under 1.08 V has under 0.6 V of drive, while an inverter skewed toward
-* its NMOS still has gain there. Matched, so their outputs cross where rml
-* crosses vth wherever their own threshold sits. Kept small: the rml
-* inverter's Miller capacitance loads the replica line.
-xma   oa   rml  vdd  vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ skew: NMOS 2.7 times wider
-xmna  oa   rml  ft   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ small: its Miller load sits on the replica line
-xmb   ob   vth  vdd  vdd sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xma
-xmnb  ob   vth  ft   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xmna
-xmft  ft   clr  vss  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ foot: both inverters on only for the ramp
-
-* detector, second stage: NMOS pair on oa, ob with mirror load
-* out is high while oa is above ob (rml below vth).
-xm2a  ma   oa   t2   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ pair
-xm2b  out  ob   t2   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xm2a
-xmt2  t2   clr  vss  vss sg13_lv_nmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ tail: long, limits the pair when oa, ob sit high
-xmpa  ma   ma   vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ diode, wide: keeps headroom for the pair
-xmpo  out  ma   vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ mirror
-xmr   out  kick vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds out unfired until the step is in
-xmh1  out  fa   oh   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds out fired once the detector is off
-xmh2  oh   kick vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ armed with the step
+* detector: PMOS pair on rml and vth, NMOS mirror load, latched
+* pb rises when rml passes vth. The pair sees both inputs near 0.4 V, as the
+* sense latch's own PMOS pair does: 0.6 V of source-gate at 1.08 V. The tail
+* is on only while clr is high (ccb low), from the clear to the firing.
+* Earlier detectors (matched inverters into an NMOS pair) had no gain while
+* the lines sat below the inverters' threshold: their output rested at the
+* next gate's threshold and drifted over it before the replica crossed.
+xdt   tp   ccb  vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ tail: a few hundred uA, so pb slews within the ramp's 30 mV step
+xdpa  pa   rml  tp   vdd sg13_lv_pmos w=2u   l=0.26u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ pair; longer than minimum for offset, 1 fF on the replica line
+xdpb  pb   vth  tp   vdd sg13_lv_pmos w=2u   l=0.26u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xdpa
+xdna  pa   pa   vss  vss sg13_lv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ mirror diode, long for matching
+xdnb  pb   pa   vss  vss sg13_lv_nmos w=0.7u l=0.5u  as=0.238p ad=0.238p ps=2.08u  pd=2.08u  $ mirror at 0.7: pb rises as rml nears vth, which the 30 mV step leaves above vref
+xdr   pb   kb   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ holds pb unfired until the step is in, and resets it after sen falls
+xdh   pb   out  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ feedback: sharpens the edge and holds the fired state once the tail is off
+xdon  out  pb   vss  vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ out falls as pb rises
+xdop  out  pb   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ as xdon
 
 * sense enable buffer: se rises when rml passes the threshold
 xmi1n fa   out  vss  vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u  pd=2.08u  $ light load on the detector
