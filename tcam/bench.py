@@ -8,6 +8,7 @@ header ($SIGNOFF_HEADER) and the listed blocks ($SIGNOFF_NETLIST). Figures go
 to standard output as `name = value`; everything else goes to stderr.
 """
 
+import dataclasses
 import os
 import re
 import shutil
@@ -160,14 +161,18 @@ class Deck:
         return "\n".join(lines)
 
 
-def run(deck, folder, name, timeout_s=3300):
-    """Run one deck in folder; returns the waveforms read back."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+# The kit's MOS models sometimes stop a transient with 'timestep too small'
+# at reltol 1e-3 (a stiff pin or bias node); the same deck at reltol 1e-4
+# runs through, at about three times the iterations. A run that stops so is
+# run once more with these options, and says so in its log.
+RETRY_OPTIONS = "method=gear reltol=1e-4"
+PROBLEM = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", re.I)
+
+
+def _ngspice(deck, folder, name, timeout_s):
+    """One ngspice run of deck in folder: (return code, output, problem lines)."""
     deck_file = folder / f"{name}.sp"
-    wave_file = f"{name}.txt"
-    deck_file.write_text(deck.text(wave_file))
+    deck_file.write_text(deck.text(f"{name}.txt"))
     environ = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     log(f"ngspice {deck_file}")
     try:
@@ -178,21 +183,33 @@ def run(deck, folder, name, timeout_s=3300):
                  for part in (expired.stdout, expired.stderr) if part]
         (folder / f"{name}.log").write_bytes(b"".join(parts))
         raise SimulationError(f"{name}: ngspice took longer than {timeout_s} s") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
     # A failed operating point falls back to a transient one and leaves latches
     # metastable, so gmin or source stepping that failed voids the run.
-    problems = [line for line in (done.stdout + done.stderr).splitlines()
-                if re.search(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", line, re.I)
-                and "no error" not in line.lower()]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(problems[:5]))
-    iterations = re.search(r"Transient iterations\s*=\s*(\d+)", done.stdout)
-    seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", done.stdout)
+    problems = [line for line in output.splitlines() if PROBLEM.search(line) and "no error" not in line.lower()]
+    return done.returncode, done.stdout, problems
+
+
+def run(deck, folder, name, timeout_s=3300):
+    """Run one deck in folder; returns the waveforms read back."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
+    if problems and all("timestep too small" in line.lower() for line in problems) and deck.options != RETRY_OPTIONS:
+        log(f"{name}: {problems[0].strip()}; running again with {RETRY_OPTIONS}")
+        deck = dataclasses.replace(deck, options=RETRY_OPTIONS)
+        code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
+    if code != 0 or problems:
+        raise SimulationError(f"{name}: ngspice failed ({code}): " + "; ".join(problems[:5]))
+    iterations = re.search(r"Transient iterations\s*=\s*(\d+)", stdout)
+    seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", stdout)
     if iterations and seconds and int(iterations.group(1)):
         log(f"{name}: {int(iterations.group(1))} iterations, {float(seconds.group(1)):.1f} s, "
             f"{1e3 * float(seconds.group(1)) / int(iterations.group(1)):.2f} ms per iteration")
     try:
-        return waveform.read_wrdata(folder / wave_file, deck.saves)
+        return waveform.read_wrdata(folder / f"{name}.txt", deck.saves)
     except waveform.MeasurementError as error:
         raise SimulationError(f"{name}: {error}") from None
 

@@ -41,3 +41,57 @@ def test_a_bench_that_raises_exits_non_zero(capsys):
 def test_a_bench_that_finishes_returns(capsys):
     bench.guarded(lambda: bench.figure("wrong_flags", 0), "macro")
     assert capsys.readouterr().out == "wrong_flags = 0\n"
+
+
+# ----------------------------------------------------------------------------
+# run(): a stand-in ngspice on PATH
+# ----------------------------------------------------------------------------
+FAKE_NGSPICE = r'''#!/usr/bin/env python3
+import sys
+deck = open(sys.argv[-1]).read()
+mode = open("mode").read().strip()
+if mode == "stiff" and "reltol=1e-4" not in deck:
+    print("doAnalyses: TRAN:  Timestep too small; time = 4.8e-09, timestep = 2.5e-22: trouble with node \"ibias\"")
+    sys.exit(1)
+if mode == "broken":
+    print("Error: unknown subckt: tcam_sa")
+    sys.exit(1)
+open(sys.argv[-1].replace(".sp", ".txt"), "w").write("time v(a)\n0 0\n1e-9 1\n")
+print("Transient iterations = 10")
+print("Transient analysis time = 0.5")
+'''
+
+
+def fake_ngspice(tmp_path, monkeypatch, mode):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:" + __import__("os").environ["PATH"])
+    monkeypatch.setattr(bench, "SPICEINIT", tools / "ngspice")    # any file: it is only copied
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "mode").write_text(mode)
+    return folder
+
+
+def test_run_reads_the_waves(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, "plain")
+    waves = bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
+    assert list(waves["v(a)"]) == [0.0, 1.0]
+    assert "reltol=1e-3" in (folder / "deck.sp").read_text()
+
+
+def test_a_stiff_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monkeypatch, capsys):
+    folder = fake_ngspice(tmp_path, monkeypatch, "stiff")
+    waves = bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
+    assert list(waves["v(a)"]) == [0.0, 1.0]
+    assert f".option {bench.RETRY_OPTIONS}" in (folder / "deck.sp").read_text()
+    assert "running again with" in capsys.readouterr().err
+
+
+def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, "broken")
+    with pytest.raises(bench.SimulationError, match="unknown subckt"):
+        bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
+    assert "reltol=1e-3" in (folder / "deck.sp").read_text()
