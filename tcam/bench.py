@@ -162,9 +162,12 @@ class Deck:
 
 
 # The kit's MOS models sometimes stop a transient with 'timestep too small'
-# at reltol 1e-3 (a stiff pin or bias node); the same deck at reltol 1e-4
-# runs through, at about three times the iterations. A run that stops so is
-# run once more with these options, and says so in its log.
+# at reltol 1e-3 on a stiff pin or bias node. Where it happens depends on the
+# step sequence: the same macro deck stopped at 4.8 ns in a 148 ns run and
+# ran through when cut to 8 ns. A run that stops so is run again with a
+# shorter largest step (same iterations, other steps), then at reltol 1e-4
+# (about three times the iterations), and says so in its log.
+RETRY_STEP = 0.7
 RETRY_OPTIONS = "method=gear reltol=1e-4"
 PROBLEM = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", re.I)
 
@@ -197,9 +200,14 @@ def run(deck, folder, name, timeout_s=3300):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
-    if problems and all("timestep too small" in line.lower() for line in problems) and deck.options != RETRY_OPTIONS:
-        log(f"{name}: {problems[0].strip()}; running again with {RETRY_OPTIONS}")
-        deck = dataclasses.replace(deck, options=RETRY_OPTIONS)
+    retries = [("a largest step of", dataclasses.replace(deck, step=deck.step * RETRY_STEP)),
+               ("", dataclasses.replace(deck, options=RETRY_OPTIONS))]
+    for words, again in retries:
+        if not (problems and all("timestep too small" in line.lower() for line in problems)):
+            break
+        log(f"{name}: {problems[0].strip()}; running again with "
+            + (f"{words} {again.step * 1e12:.0f} ps" if words else again.options))
+        deck = again
         code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
     if code != 0 or problems:
         raise SimulationError(f"{name}: ngspice failed ({code}): " + "; ".join(problems[:5]))

@@ -50,7 +50,7 @@ FAKE_NGSPICE = r'''#!/usr/bin/env python3
 import sys
 deck = open(sys.argv[-1]).read()
 mode = open("mode").read().strip()
-if mode == "stiff" and "reltol=1e-4" not in deck:
+if mode == "stiff" and "reltol=1e-4" not in deck or mode == "step" and "1.4e-10" not in deck:
     print("doAnalyses: TRAN:  Timestep too small; time = 4.8e-09, timestep = 2.5e-22: trouble with node \"ibias\"")
     sys.exit(1)
 if mode == "broken":
@@ -88,6 +88,14 @@ def test_a_stiff_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monkeyp
     assert list(waves["v(a)"]) == [0.0, 1.0]
     assert f".option {bench.RETRY_OPTIONS}" in (folder / "deck.sp").read_text()
     assert "running again with" in capsys.readouterr().err
+
+
+def test_a_stiff_run_is_first_run_again_with_a_shorter_step(tmp_path, monkeypatch, capsys):
+    folder = fake_ngspice(tmp_path, monkeypatch, "step")
+    bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
+    text = (folder / "deck.sp").read_text()
+    assert ".tran 1.4e-10" in text and "reltol=1e-3" in text
+    assert "a largest step of 140 ps" in capsys.readouterr().err
 
 
 def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):
