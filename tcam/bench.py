@@ -203,7 +203,7 @@ def run(deck, folder, name, timeout_s=3300):
     retries = [("a largest step of", dataclasses.replace(deck, step=deck.step * RETRY_STEP)),
                ("", dataclasses.replace(deck, options=RETRY_OPTIONS))]
     for words, again in retries:
-        if not (problems and all("timestep too small" in line.lower() for line in problems)):
+        if not any("timestep too small" in line.lower() for line in problems):
             break
         log(f"{name}: {problems[0].strip()}; running again with "
             + (f"{words} {again.step * 1e12:.0f} ps" if words else again.options))

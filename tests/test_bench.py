@@ -52,6 +52,8 @@ deck = open(sys.argv[-1]).read()
 mode = open("mode").read().strip()
 if mode == "stiff" and "reltol=1e-4" not in deck or mode == "step" and "1.4e-10" not in deck:
     print("doAnalyses: TRAN:  Timestep too small; time = 4.8e-09, timestep = 2.5e-22: trouble with node \"ibias\"")
+    print("run simulation(s) aborted")
+    print("Error: incomplete or empty netlist")
     sys.exit(1)
 if mode == "broken":
     print("Error: unknown subckt: tcam_sa")
