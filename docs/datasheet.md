@@ -42,6 +42,15 @@ The tester trims at 1.08 V and 85 C, where the search is slowest and the miss le
 
 The window is the widest run of codes that pass both steps (the lowest of equally wide runs), and the code is its centre, the lower of two centres. If no code passes, the die is rejected. The procedure is tcam/trim.py; its tests are tests/test_trim.py.
 
+**Slice against whole macro (R5).** The benches trim each die on the trim slice, which stands in for the macro at a tenth of its run time. Once, outside CI (`make trim-macro`, bench trim_macro, 2026-12-25, commit 1d5615e), the procedure above was run on the whole macro's pins at 1.08 V 85 C, typical process, no mismatch, and compared with the slice's trim of the same die:
+
+| | code | window | codes passing each step |
+|---|---|---|---|
+| slice | 5 | 0 to 11 | both steps: 0 to 11 (per step not printed) |
+| whole macro | none | empty | match step: 9 to 15; miss step: 0 to 7 |
+
+The two disagree: the macro's capture of MATCH_RSV needs DONE about 0.4 ns before CLK fall, where the slice allows 0.1 ns (docs/design-notes.md, section 4). Until that is mended, the slice's windows are wider than the macro's, and a die trimmed on the slice at a code below the macro's window loses matching flags at the slow corners.
+
 ## 6. Verification
 
 Each figure of section 4 names the bench that made it. The benches are command benches of signoff/tcam16x16.toml, run by `signoff run` at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Every bench first trims its die on the trim slice at 1.08 V and 85 C, with the corner's process and the same mismatch seed, and then judges the die at the corner's own supply and temperature.

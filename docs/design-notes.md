@@ -37,3 +37,5 @@ Each entry is a design failure met while building the macro, with its cause and 
 **A missing crossing read as a decision.** The first delay measurement took the first crossing of either latch side after SE, and a latch that never decided gave no error. Fix: tcam/search.py requires the falling side before the deadline and fails the run when there is none (tests/test_search.py).
 
 **Reset released before CLK fall.** The flags are cleared at CLK fall under RST_N, and the first macro bench raised RST_N 0.3 ns after CLK rise with the other pins, so the clear was never seen at transistor level. Fix: RST_N is held low through the reset cycle's CLK fall, as the datasheet states.
+
+**The slice's deadline is later than the macro's (open).** The tester's procedure run on the whole macro's pins at 1.08 V 85 C, typical process (`make trim-macro`), found no passing code, where the slice's trim of the same die found codes 0 to 11. On the macro the analog decisions were right at every code, and DONE latched 1.93 to 2.24 ns after CLK rise; but MATCH_RSV was captured as 1 only where DONE had latched by 2.01 ns (codes 9 and up), and ERR stayed 0 on the later ones. Cause: the slice takes a flag as captured if it is high 0.1 ns before CLK fall, while in the sequencer DONE passes an AND3 (with RST_N and the searching flop) that drives the 17 AND3 gates in front of the MATCH flops, about 0.4 ns at 1.08 V; ERR's path from DONE is shorter, so a late DONE gives MATCH = 0 with ERR = 0, which is a wrong flag the tester cannot tell from a miss. The miss step fails from code 8 up, so the macro's window is empty. Planned fix: capture FLAG and DONE in flops at CLK fall through one gate each and apply DONE to MATCH after the flops, so that the capture deadline is one gate and a setup time for flags and DONE alike, and give the slice the same deadline; then trim the macro again against the slice.
