@@ -101,18 +101,25 @@ module tcam_seq (
   end
 
   // flag capture at CLK fall
-  logic [16:0] captured;
-  assign captured = (searching & DONE) ? (FLAG & valid) : '0;
+  // FLAG and DONE each reach their flop through one gate, so a DONE that
+  // lands before the flags' setup time is seen by MATCH and ERR alike; DONE
+  // gates MATCH after the flops. Gated before the flops, DONE passed a gate
+  // that drove all 17 MATCH inputs, about 0.4 ns at 1.08 V on transistors,
+  // and a late DONE gave MATCH = 0 with ERR = 0.
+  logic [16:0] flag_q;
+  logic        done_q;
   always_ff @(posedge clock_n) begin
     if (!RST_N) begin
-      MATCH     <= '0;
-      MATCH_RSV <= 1'b0;
-      ERR       <= 1'b0;
+      flag_q <= '0;
+      done_q <= 1'b0;
+      ERR    <= 1'b0;
     end else begin
-      MATCH     <= captured[15:0];
-      MATCH_RSV <= captured[16];
-      ERR       <= refusing | (searching & ~DONE);
+      flag_q <= FLAG & valid;
+      done_q <= searching & DONE;
+      ERR    <= refusing | (searching & ~DONE);
     end
   end
+  assign MATCH     = flag_q[15:0] & {16{done_q}};
+  assign MATCH_RSV = flag_q[16] & done_q;
 
 endmodule
