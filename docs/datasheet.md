@@ -49,7 +49,7 @@ The window is the widest run of codes that pass both steps (the lowest of equall
 | slice | 5 | 0 to 11 | both steps: 0 to 11 (per step not printed) |
 | whole macro | none | empty | match step: 9 to 15; miss step: 0 to 7 |
 
-The two disagree: the macro's capture of MATCH_RSV needs DONE about 0.4 ns before CLK fall, where the slice allows 0.1 ns (docs/design-notes.md, section 4). Until that is mended, the slice's windows are wider than the macro's, and a die trimmed on the slice at a code below the macro's window loses matching flags at the slow corners.
+The two disagree: the macro's capture of MATCH_RSV needed DONE about 0.4 ns before CLK fall, where the slice allowed 0.1 ns (Design notes, section 4, 'The slice's deadline is later than the macro's'). The capture has since been rebuilt and the slice given the capture path's deadline; the comparison has not been run again.
 
 ## 6. Verification
 

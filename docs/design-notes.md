@@ -38,6 +38,6 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Reset released before CLK fall.** The flags are cleared at CLK fall under RST_N, and the first macro bench raised RST_N 0.3 ns after CLK rise with the other pins, so the clear was never seen at transistor level. Fix: RST_N is held low through the reset cycle's CLK fall, as the datasheet states.
 
-**The slice's deadline is later than the macro's (open).** The tester's procedure run on the whole macro's pins at 1.08 V 85 C, typical process (`make trim-macro`), found no passing code, where the slice's trim of the same die found codes 0 to 11. On the macro the analog decisions were right at every code, and DONE latched 1.93 to 2.24 ns after CLK rise; but MATCH_RSV was captured as 1 only where DONE had latched by 2.01 ns (codes 9 and up), and ERR stayed 0 on the later ones. Cause: the slice takes a flag as captured if it is high 0.1 ns before CLK fall, while in the sequencer DONE passes an AND3 (with RST_N and the searching flop) that drives the 17 AND3 gates in front of the MATCH flops, about 0.4 ns at 1.08 V; ERR's path from DONE is shorter, so a late DONE gives MATCH = 0 with ERR = 0, which is a wrong flag the tester cannot tell from a miss. The miss step fails from code 8 up, so the macro's window is empty. Planned fix: capture FLAG and DONE in flops at CLK fall through one gate each and apply DONE to MATCH after the flops, so that the capture deadline is one gate and a setup time for flags and DONE alike, and give the slice the same deadline; then trim the macro again against the slice.
+**The slice's deadline is later than the macro's (open).** The tester's procedure run on the whole macro's pins at 1.08 V 85 C, typical process (`make trim-macro`), found no passing code, where the slice's trim of the same die found codes 0 to 11. On the macro the analog decisions were right at every code, and DONE latched 1.93 to 2.24 ns after CLK rise; but MATCH_RSV was captured as 1 only where DONE had latched by 2.01 ns (codes 9 and up), and ERR stayed 0 on the later ones. Cause: the slice takes a flag as captured if it is high 0.1 ns before CLK fall, while in the sequencer DONE passes an AND3 (with RST_N and the searching flop) that drives the 17 AND3 gates in front of the MATCH flops, about 0.4 ns at 1.08 V; ERR's path from DONE is shorter, so a late DONE gives MATCH = 0 with ERR = 0, which is a wrong flag the tester cannot tell from a miss. The miss step fails from code 8 up, so the macro's window is empty. Fix: FLAG and DONE are captured in flops at CLK fall through one gate each, and DONE is applied to MATCH after the flops (the sequencer's RTL and gate-level benches pass), and the slice and the macro bench read a flag as captured only if it is high 0.4 ns before CLK fall (next entry). The whole-macro trim has not been run again since.
 
 **The search does not close at ss 1.08 V 85 C (open).** With the capture mended in the sequencer, the slice's deadline should be the capture path's: from the kit's slow Liberty (1.08 V, 125 C), a flag needs its AND3 and the flop's setup, 0.34 ns before CLK fall, and DONE 0.41 ns. A trial of the trim sweep at ss 1.08 V 85 C with that deadline (0.4 ns) and VREF raised to 0.40 V (outside the committed design, to move the miss step's edge up) found no passing code: the miss step passed up to code 11, but DONE latched 2.32 to 2.53 ns after CLK rise at every code, against a deadline of 2.13 ns, with the matched lines already 0.3 to 0.6 V above VREF when the latches decided. At ss the replica line crosses the threshold about 1.2 ns after CLK rise, and the detector adds 0.73 ns (segen block bench). The detector must answer within about 0.2 ns at ss; the budget of the plan (dSE about 120 mV, a fast comparator at the crossing) is the way back.
