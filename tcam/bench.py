@@ -30,6 +30,11 @@ CIRCUIT = ROOT / "circuit"
 EDGE = 60e-12            # pin rise and fall time
 SOURCE_OHMS = 200        # pin source impedance
 HOLD = 0.3e-9            # inputs change this long after CLK rise
+# The bias pin: 10 uA sunk from the pin, and the pad's own capacitance
+# (pad, ESD diodes and wire, about 1 pF), which the pin node lacked: it was
+# the node named in three of the four runs stopped by a too-small step.
+IBIAS_SOURCE = "ibias ibias 0 10u"
+IBIAS_PAD = "c_ibias_pad ibias 0 1p"
 
 
 class SimulationError(RuntimeError):

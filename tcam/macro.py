@@ -67,7 +67,7 @@ class MacroRun:
         for index in range(1, len(self.cycles)):
             if vrefs[index] != vrefs[index - 1]:
                 points += [(before(index), vrefs[index - 1]), (before(index) + 0.1e-9, vrefs[index])]
-        body = ["vsupply vpwr 0 {vdd}", "ibias ibias 0 10u",
+        body = ["vsupply vpwr 0 {vdd}", bench.IBIAS_SOURCE, bench.IBIAS_PAD,
                 "v_vref vref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")",
                 "r_vref vref_src vref 100"]
         for branch in BRANCHES:                      # ammeters: current into the macro is negative

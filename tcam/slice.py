@@ -69,7 +69,7 @@ def slice_deck(header, corner, searches, vdd, forced=None):
     """One transient over the searches; forced maps a row to ML offsets a search."""
     clock = bench.Clock(PERIOD, start=SETTLE)
     cycles = len(searches) + 1                       # a first search settles the latches
-    body = ["vsupply vpwr 0 {vdd}", "ibias ibias 0 10u"]
+    body = ["vsupply vpwr 0 {vdd}", bench.IBIAS_SOURCE, bench.IBIAS_PAD]
     body += bench.pin_source("clk", "clk", clock.events(cycles + 1), 0, vdd)
     body += bench.pin_source("search", "cmd_search", [], 1, vdd)
 

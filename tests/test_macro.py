@@ -48,6 +48,8 @@ def test_reset_is_held_through_clk_fall_and_other_pins_change_after_rise(tmp_pat
     assert first_change(pwl_points(text, "cmd_search")) == pytest.approx(clock.rise(1) + bench.HOLD, abs=1e-13)
     # both hold long enough: the next CLK rise is more than 2 ns later
     assert clock.rise(1) - (clock.fall(0) + bench.HOLD) > 2e-9
+    # the bias pin carries its pad's capacitance
+    assert "c_ibias_pad ibias 0 1p" in text.splitlines()
 
 
 def flag_waves(clock, cycles, flipped=None):
