@@ -31,7 +31,16 @@ A write raises one word line through the write clock gate and the decoded row se
 
 ## 4. Characteristics
 
-RESULTS_TABLE
+Typical values, 1.20 V, 25 C, 200 MHz, on transistors (schematic, no layout extracted yet). The full table over corners and mismatch, with the run behind each figure, is section 2 (Results) of the README; what is not yet met is listed there and on the pending list.
+
+| characteristic | value | run |
+|---|---|---|
+| search delay, CLK rise to the latched decision, slowest word | 1.793 ns | main job, commit 7c4eb00 |
+| wrong flags, 16 writes and 12 searches | 0 | main job, commit 7c4eb00 |
+| trim code and window picked at 1.08 V 85 C (typical die) | 6, codes 2 to 11 | main job, commit 7c4eb00 |
+| one-mismatch margin below the latch trip point, worst word, tester's code | 221.2 mV | CI, commit c3359a8 |
+| matched all-care line at the decision, above its latch's trip point | 296.9 mV | CI, commit c3359a8 |
+| VREF excursion during a decision | 3.0 mV | CI, commit c3359a8 |
 
 ## 5. Trim procedure
 
