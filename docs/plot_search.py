@@ -33,10 +33,13 @@ def main():
     for judged in sorted({code, trim.MID_CODE}):
         searches += [slice.Search(judged, slice.BASE_KEY, slice.VREF, "match"),
                      slice.Search(judged, slice.BASE_KEY ^ (1 << slice.FLIP_COLUMN), slice.VREF, "miss")]
-    picked = [index for index, item in enumerate(searches, start=1)
-              if item.code == code and item.purpose in ("match", "miss")][:2]
-    if len(picked) != 2:
+    # the judged pair follows the sweep: its last match search and its miss search
+    judged = [index for index, item in enumerate(searches, start=1) if item.code == code]
+    matches = [index for index in judged if searches[index - 1].purpose == "match"]
+    misses = [index for index in judged if searches[index - 1].purpose == "miss"]
+    if not matches or not misses:
         raise SystemExit(f"no match and miss search at code {code}")
+    picked = [matches[-1], misses[-1]]
     clock = bench.Clock(slice.PERIOD, start=slice.SETTLE)
     time = waves["time"]
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
