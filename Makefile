@@ -26,9 +26,9 @@ trim-macro: all
 	signoff sim signoff/tcam16x16.toml trim_macro --corner typ_1p20V_25C
 
 # unit tests, build from source, then sign-off of every configuration
-test: unit all seq-test signoff
+test: all unit seq-test signoff
 
-unit:
+unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

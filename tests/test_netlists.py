@@ -51,15 +51,13 @@ def test_every_instance_matches_its_definition(name):
     if KIT_CELLS.is_file():
         known.update(definitions(KIT_CELLS.read_text()))
     sequencer = ROOT / "build" / "synth" / "tcam_seq.sp"
-    if sequencer.is_file():
-        known.update(definitions(sequencer.read_text()))
+    assert sequencer.is_file(), "the sequencer's netlist is not built (make all builds it before the unit tests)"
+    known.update(definitions(sequencer.read_text()))
     text = (CIRCUIT / name).read_text()
     for instance, nodes, model in instances(text):
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             assert len(nodes) == 4, instance
             continue
-        if model == "tcam_seq" and model not in known:
-            pytest.skip("sequencer netlist not built")
         assert model in known, f"{instance}: no subcircuit {model}"
         assert len(nodes) == len(known[model]), f"{instance}: {len(nodes)} nodes for {model}"
 
