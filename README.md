@@ -55,7 +55,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sequencer netlist and runs the main job: the whole macro on transistors at the typical corner, trimmed on the slice first, with the writes, searches, wrong flags and search delay printed |
-| `make test` | unit tests, the build from source, the sequencer's Icarus bench, then `signoff run` on each configuration in signoff/ |
+| `make test` | the build from source, unit tests, the sequencer's Icarus bench, then `signoff run` on each configuration in signoff/ |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
