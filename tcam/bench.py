@@ -210,7 +210,9 @@ def run(deck, folder, name, timeout_s=3300):
     for words, again in retries:
         if not any("timestep too small" in line.lower() for line in problems):
             break
-        log(f"{name}: {problems[0].strip()}; running again with "
+        where = re.search(r"time = ([0-9.eE+-]+).*?node \"([^\"]+)\"", problems[0])
+        at = f" at {float(where.group(1)) * 1e9:.1f} ns on node {where.group(2)}" if where else ""
+        log(f"{name}: the time step fell below its floor{at}; running the whole deck again with "
             + (f"{words} {again.step * 1e12:.0f} ps" if words else again.options))
         deck = again
         code, stdout, problems = _ngspice(deck, folder, name, timeout_s)

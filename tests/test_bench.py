@@ -89,7 +89,7 @@ def test_a_stiff_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monkeyp
     waves = bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
     assert list(waves["v(a)"]) == [0.0, 1.0]
     assert f".option {bench.RETRY_OPTIONS}" in (folder / "deck.sp").read_text()
-    assert "running again with" in capsys.readouterr().err
+    assert "running the whole deck again with" in capsys.readouterr().err
 
 
 def test_a_stiff_run_is_first_run_again_with_a_shorter_step(tmp_path, monkeypatch, capsys):
@@ -97,7 +97,8 @@ def test_a_stiff_run_is_first_run_again_with_a_shorter_step(tmp_path, monkeypatc
     bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
     text = (folder / "deck.sp").read_text()
     assert ".tran 1.4e-10" in text and "reltol=1e-3" in text
-    assert "a largest step of 140 ps" in capsys.readouterr().err
+    said = capsys.readouterr().err
+    assert "a largest step of 140 ps" in said and "at 4.8 ns on node ibias" in said
 
 
 def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):

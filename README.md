@@ -22,7 +22,7 @@ tcam16x16 is a 16-word by 16-bit ternary content-addressable memory for microcon
 
 ## 2. Results
 
-Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit c3359a8 (2026-12-25, empty HOME): `signoff run` of signoff/tcam16x16.toml at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Its last line was SIGNOFF FAIL: the rows marked unmet below are now on signoff/pending with these figures. **Main job** is `make sim` on commit 7c4eb00, after the capture of MATCH and DONE was rebuilt and the slice given the capture path's deadline (Design notes, section 4); CI has not been run on that design yet. Only SIGNOFF PASS is signed off, and this is not.
+Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit c3359a8 (2026-12-25, empty HOME): `signoff run` of signoff/tcam16x16.toml at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Its last line was SIGNOFF FAIL: function_typical was met and every other binding row missed or gave no figure at some corner or sample; those rows are now on signoff/pending with these figures. Several runs gave no figure because a run stopped by a too-small time step was run again and its log quoted ngspice's message, which voids the run; the log now says it in its own words, and the bias pin now carries its pad's capacitance (commit after c3359a8), neither yet run in CI. **Main job** is `make sim` on commit 7c4eb00, after the capture of MATCH and DONE was rebuilt and the slice given the capture path's deadline (Design notes, section 4); CI has not been run on that design yet. Only SIGNOFF PASS is signed off, and this is not.
 
 | figure (row) | specification | result | where | run |
 |---|---|---|---|---|
@@ -35,17 +35,17 @@ Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit
 | matched all-care line at the decision less its trip point | none (reported, R11) | 296.9 mV typ (286.9 mV above VREF) | typ | CI |
 | wrong flags at the tester's code under mismatch (matched_words_under_mismatch, own row) | 0 | 0 in every sample run that finished (14 of 20) | five corners, 4 samples | CI |
 | VREF excursion during a decision (vref_excursion, own row) | at most 15 mV | 3.74 mV worst (ss 85 C) | five corners | CI |
-| average supply power, 200 MHz, random keys (power) | at most 1.5 mW | no figure: the run passed the bench's 60 minutes | typ | CI |
+| average supply power, 200 MHz, random keys (power) | at most 1.5 mW | 1.727 mW: sense channels 1.034, bias and SE generator 0.296, sequencer 0.262, drivers 0.134, array 0.00002 | typ | CI |
 | wrong flags at 250 MHz (search_250mhz, stretch) | 0 | 140 (search delay 1.822 ns; DONE after the capture) | typ | CI |
-| narrowest window at the 3-sigma vectors (worst_case_trimmable) | at least 1 code | 9 codes (delay vector 10, margin vector 9, power vector 16) | each figure's worst of 1.08/1.32 V and -40/85 C | CI |
-| response surface against Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.62 % (10 seeded draws; delay 2.145 ns predicted, 2.169 ns simulated at its vector; margin to VREF 103.6 and 102.8 mV; slice power 0.704 and 0.698 mW) | the same conditions | CI |
+| narrowest window at the 3-sigma vectors (worst_case_trimmable) | at least 1 code | 9 codes printed (delay vector 10, margin vector 9, power vector 16); the run was voided because its log quoted a stopped time step that it ran again | each figure's worst of 1.08/1.32 V and -40/85 C | CI |
+| response surface against Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.62 % printed, voided as above (10 seeded draws; delay 2.145 ns predicted, 2.169 ns simulated at its vector; margin to VREF 103.6 and 102.8 mV; slice power 0.704 and 0.698 mW) | the same conditions | CI |
 | wrong flags, search delay, trim code and window, typical | 0 | 0 flags, 1.793 ns, code 6, window 2 to 11 | typ 1.20 V 25 C | main job |
 
 ![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](docs/search_typ.png)
 
 The picture shows the trim slice at typical, the tester's code 5, from the CI run's plain trim run (drawn by docs/plot_search.py, which is committed beside it): matched lines ramp through VREF until the sense enable fires about 1.8 ns after CLK rise; a line with one mismatch settles near 0.1 V.
 
-Run time (R12), measured in the CI run on this machine (8 cores, gear integration, reltol 1e-3): the slice runs at 12 to 15 ms per Newton iteration and the whole macro at 88 to 101 ms; one trim sweep of 33 searches takes about 24,000 iterations and the macro's pattern of 29 cycles 18,000 to 21,000. Per run, in CPU-minutes of ngspice: macro 32 to 38 (five corners), trim plain 13 to 16, trim sample 8 to 10 (twenty), macro250 36, rsm 83 (three workers), and the two runs stopped at the bench's 60 minutes (the macro at ss 1.08 V -40 C and power). In all about 630 CPU-minutes, and CI took CI_WALL of wall time: over the plan's 200 CPU-minutes and 30 minutes, and the macro runs are over its 25 minutes a job. Levers taken, in this order: one transient steps TRIM through all 16 codes (the trim sweep); storage set by .ic where a bench does not write (power); the comparison of the slice's trim with the whole macro's runs outside CI (`make trim-macro`); 4 ns of settling from the operating point instead of a start with uic. Trapezoidal integration was tried as a lever and withdrawn: it decided latches by truncation error (Design notes, section 4). The next lever is the plan's searches-only macro run for the model bench.
+Run time (R12), measured in the CI run on this machine (8 cores, gear integration, reltol 1e-3): the slice runs at 12 to 15 ms per Newton iteration and the whole macro at 88 to 101 ms; one trim sweep of 33 searches takes about 24,000 iterations and the macro's pattern of 29 cycles 18,000 to 21,000. Per run, in CPU-minutes of ngspice: macro 32 to 38 (five corners), trim plain 13 to 16, trim sample 8 to 10 (twenty), macro250 36, rsm 83 (three workers), power 21, and the macro at ss 1.08 V -40 C, stopped at the bench's 60 minutes. In all about 590 CPU-minutes, and CI took 1 h 54 min of wall time: over the plan's 200 CPU-minutes and 30 minutes, and the macro runs are over its 25 minutes a job. Levers taken, in this order: one transient steps TRIM through all 16 codes (the trim sweep); storage set by .ic where a bench does not write (power); the comparison of the slice's trim with the whole macro's runs outside CI (`make trim-macro`); 4 ns of settling from the operating point instead of a start with uic. Trapezoidal integration was tried as a lever and withdrawn: it decided latches by truncation error (Design notes, section 4). The next lever is the plan's searches-only macro run for the model bench.
 
 
 ## 3. Set-up

@@ -41,6 +41,7 @@ Typical values, 1.20 V, 25 C, 200 MHz, on transistors (schematic, no layout extr
 | one-mismatch margin below the latch trip point, worst word, tester's code | 221.2 mV | CI, commit c3359a8 |
 | matched all-care line at the decision, above its latch's trip point | 296.9 mV | CI, commit c3359a8 |
 | VREF excursion during a decision | 3.0 mV | CI, commit c3359a8 |
+| average supply power, random keys | 1.727 mW (specification: at most 1.5 mW) | CI, commit c3359a8 |
 
 ## 5. Trim procedure
 
