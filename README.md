@@ -27,7 +27,7 @@ Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit
 | figure (row) | specification | result | where | run |
 |---|---|---|---|---|
 | wrong flags, 16 writes and 12 searches, typical (function_typical) | 0 | 0 | typ 1.20 V 25 C | CI |
-| wrong flags, same pattern (function_corners) | 0 at every corner | 0 at typ and ff 1.32 V 85 C; 152 at ss 1.08 V 85 C; 140 at sf 1.08 V -40 C; no figure at ss 1.08 V -40 C (the run passed the bench's 60 minutes) | five corners | CI |
+| wrong flags, same pattern (function_corners) | 0 at every corner | 0 at typ and ff 1.32 V 85 C; 152 at ss 1.08 V 85 C; 140 printed at sf 1.08 V -40 C (run voided: rerun after a stopped time step); no figure at ss 1.08 V -40 C (the run passed the bench's 60 minutes) | five corners | CI |
 | search delay, CLK to latched decision, slowest word (search_delay) | at most 2.5 ns | 1.817 ns typ, 1.293 ns ff, 2.498 ns ss 85 C, 2.104 ns sf; no figure at ss -40 C | five corners | CI |
 | one-mismatch margin below the latch trip point, worst word (mismatch_margin) | at least 150 mV | 221.2 mV typ, 176.6 mV ss 85 C, 218.2 mV ff, 187.0 mV sf (plain runs); worst sample 153.3 mV (ss 85 C); 6 of 20 sample runs gave no figure (trip staircase at ss -40 C and one at ss 85 C, a stopped time step at typ) | five corners, 4 samples | CI |
 | trim window at the corner (trim_window) | at least 3 codes | 16 typ, 3 ss 85 C, 14 sf; ff 1.32 V 85 C: no code passes at the corner; ss -40 C: no figure | five corners | CI |
