@@ -30,7 +30,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Run time.** The first whole-macro run used gear integration with reltol 1e-4 and a start with uic: the bias decoupling took most of the run to settle, and one run took over 25 minutes. Fixes: the run starts from the operating point with the stored words set by .ic where a bench does not write them (power), and 4 ns of settling before the first edge. Measured figures are in the README.
 
-**Latch decisions decided by the integrator.** To save time the benches were moved to trapezoidal integration with reltol 1e-3. The latch trip staircase then came out non-monotonic (at typical, no mismatch, the latches alternated between match and miss from one search to the next with the line 25 mV below VREF), and the whole macro at typical gave 152 wrong flags with ERR set on every search: the replica's latch read its line, 30 to 60 mV above VREF, as a miss. The waveform held four time points across the 350 ps of a decision, so the latch's regeneration was set by the local truncation error, not by its inputs. The same trip deck under gear with reltol 1e-4 was monotonic; gear with reltol 1e-3 gave the same trip points on a mismatch sample at ss 1.08 V 85 C and one 5 mV step lower at typical than trapezoidal with trtol 1 or reltol 1e-4, for 1.36 times the iterations of the trapezoidal run (2 times for trtol 1). Fix: every run uses gear with reltol 1e-3. KLU gave the same trip points in about 20% less time on the trip deck, but stopped the trim sweep with a singular matrix at the operating point (on a search line whose key passes through a kit latch), so the default solver stays.
+**Latch decisions decided by the integrator.** To save time the benches were moved to trapezoidal integration with reltol 1e-3. The latch trip staircase then came out non-monotonic (at typical, no mismatch, the latches alternated between match and miss from one search to the next with the line 25 mV below VREF). (The whole macro at typical also gave 152 wrong flags with ERR set on every search under this integration; the next entry gives the cause found there.) The waveform held four time points across the 350 ps of a decision, so the latch's regeneration was set by the local truncation error, not by its inputs. The same trip deck under gear with reltol 1e-4 was monotonic; gear with reltol 1e-3 gave the same trip points on a mismatch sample at ss 1.08 V 85 C and one 5 mV step lower at typical than trapezoidal with trtol 1 or reltol 1e-4, for 1.36 times the iterations of the trapezoidal run (2 times for trtol 1). Fix: every run uses gear with reltol 1e-3. KLU gave the same trip points in about 20% less time on the trip deck, but stopped the trim sweep with a singular matrix at the operating point (on a search line whose key passes through a kit latch), so the default solver stays.
 
 **SE fired before the replica crossed.** With the corrected integration, the slice at typical read every matching word as a miss at every code (the earlier trapezoidal macro run, whose decisions are not to be trusted, had set ERR on every search): in the slice SE rose 0.9 to 1.0 ns after CLK rise with the replica line at 0.15 to 0.25 V, below VREF. Two causes. The detector's matched inverters had no gain while both lines sat below their threshold, so both outputs rested at the supply, the NMOS pair after them was out of saturation, and its output rested at the next inverter's threshold and drifted over it. And the reference sample switch (0.3 um) tracked a 200 mV step of VREF (the trim's guard step) with a time constant of about 2 ns, so the sampled threshold lagged VREF by up to 40 mV. A keeper on the old detector's output held it until the line reached the inverters' own threshold, which ignores VREF. Fix: a PMOS pair on the replica line and the stepped reference with an NMOS mirror and a small feedback device (the same input levels as the sense latch's own pair), and a 1.5 um sample switch. The segen block bench gives the detector's delay after the crossing as 0.40 ns at typical, 0.73 ns at ss 1.08 V 85 C, 0.83 ns at ss 1.08 V -40 C, 0.56 ns at sf 1.08 V -40 C, 0.18 ns at ff 1.32 V 85 C and 0.21 ns at ff 1.32 V -40 C; a wider tail and pair (0.19 ns at typical) fired before the crossing at ff 1.32 V 85 C and was not kept.
 
