@@ -29,12 +29,12 @@ Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit
 | wrong flags, 16 writes and 12 searches, typical (function_typical) | 0 | 0 | typ 1.20 V 25 C | CI |
 | wrong flags, same pattern (function_corners) | 0 at every corner | 0 at typ and ff 1.32 V 85 C; 152 at ss 1.08 V 85 C; 140 printed at sf 1.08 V -40 C (run voided: rerun after a stopped time step); no figure at ss 1.08 V -40 C (the run passed the bench's 60 minutes) | five corners | CI |
 | search delay, CLK to latched decision, slowest word (search_delay) | at most 2.5 ns | 1.817 ns typ, 1.293 ns ff, 2.498 ns ss 85 C, 2.104 ns sf; no figure at ss -40 C | five corners | CI |
-| one-mismatch margin below the latch trip point, worst word (mismatch_margin) | at least 150 mV | 221.2 mV typ, 176.6 mV ss 85 C, 218.2 mV ff, 187.0 mV sf (plain runs); worst sample 153.3 mV (ss 85 C); 6 of 20 sample runs gave no figure (trip staircase at ss -40 C and one at ss 85 C, a stopped time step at typ) | five corners, 4 samples | CI |
-| trim window at the corner (trim_window) | at least 3 codes | 16 typ, 3 ss 85 C, 14 sf; ff 1.32 V 85 C: no code passes at the corner; ss -40 C: no figure | five corners | CI |
+| one-mismatch margin below the latch trip point, worst word (mismatch_margin) | at least 150 mV | 221.2 mV typ (printed, run voided: rerun after a stopped time step), 176.6 mV ss 85 C, 218.2 mV ff, 187.0 mV sf (plain runs); worst sample 153.3 mV (ss 85 C); 8 of 20 sample runs gave no figure (trip staircase at ss -40 C and one at ss 85 C, stopped or rerun time steps) | five corners, 4 samples | CI |
+| trim window at the corner (trim_window) | at least 3 codes | 16 typ (printed, voided as above), 3 ss 85 C, 14 sf; ff 1.32 V 85 C: no code passes at the corner; ss -40 C: no figure | five corners | CI |
 | untrimmed margin, code 8 (untrimmed_margin, reported) | none | 208.4 mV typ, 152.1 mV ss 85 C, 180.9 mV sf | plain runs | CI |
 | matched all-care line at the decision less its trip point | none (reported, R11) | 296.9 mV typ (286.9 mV above VREF) | typ | CI |
-| wrong flags at the tester's code under mismatch (matched_words_under_mismatch, own row) | 0 | 0 in every sample run that finished (14 of 20) | five corners, 4 samples | CI |
-| VREF excursion during a decision (vref_excursion, own row) | at most 15 mV | 3.74 mV worst (ss 85 C) | five corners | CI |
+| wrong flags at the tester's code under mismatch (matched_words_under_mismatch, own row) | 0 | 0 in every sample run that gave a figure (12 of 20) | five corners, 4 samples | CI |
+| VREF excursion during a decision (vref_excursion, own row) | at most 15 mV | 3.74 mV worst (ss 85 C); no figure at typ (voided), ff or ss -40 C | five corners | CI |
 | average supply power, 200 MHz, random keys (power) | at most 1.5 mW | 1.727 mW: sense channels 1.034, bias and SE generator 0.296, sequencer 0.262, drivers 0.134, array 0.00002 | typ | CI |
 | wrong flags at 250 MHz (search_250mhz, stretch) | 0 | 140 (search delay 1.822 ns; DONE after the capture) | typ | CI |
 | narrowest window at the 3-sigma vectors (worst_case_trimmable) | at least 1 code | 9 codes printed (delay vector 10, margin vector 9, power vector 16); the run was voided because its log quoted a stopped time step that it ran again | each figure's worst of 1.08/1.32 V and -40/85 C | CI |
