@@ -17,7 +17,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tcam import bench, slice, trim  # noqa: E402
-from tcam.pattern import BASE_KEY  # noqa: E402
 
 def main():
     corner = bench.Corner.from_environment()
@@ -28,14 +27,7 @@ def main():
     bench.log(f"tester code {code}, window {tester_window.low}..{tester_window.high}")
 
     # searches at the corner
-    flipped = BASE_KEY ^ (1 << slice.FLIP_COLUMN)
-    if sample:
-        searches = [slice.Search(code, BASE_KEY, slice.VREF, "match"), slice.Search(code, flipped, slice.VREF, "miss")]
-    else:
-        searches = slice.sweep_searches(slice.VREF)
-        for judged in sorted({code, trim.MID_CODE}):
-            searches += [slice.Search(judged, BASE_KEY, slice.VREF, "match"),
-                         slice.Search(judged, flipped, slice.VREF, "miss")]
+    searches = slice.corner_searches(code, slice.VREF, sample)
     results, waves, clock = slice.run_searches(corner, corner.folder / "corner", "corner", corner.vdd,
                                                corner.temp, searches)
 

@@ -21,18 +21,14 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from tcam import bench, slice, trim  # noqa: E402
+from tcam import bench, slice  # noqa: E402
 from tcam import waveform as wf  # noqa: E402
 
 
 def main():
     wave_file, code, out = sys.argv[1], int(sys.argv[2]), sys.argv[3]
     waves = wf.read_wrdata(wave_file)
-    # the plain trim run's searches, in the order benches/trim.py makes them
-    searches = slice.sweep_searches(slice.VREF)
-    for judged in sorted({code, trim.MID_CODE}):
-        searches += [slice.Search(judged, slice.BASE_KEY, slice.VREF, "match"),
-                     slice.Search(judged, slice.BASE_KEY ^ (1 << slice.FLIP_COLUMN), slice.VREF, "miss")]
+    searches = slice.corner_searches(code, slice.VREF, sample=False)
     # the judged pair follows the sweep: its last match search and its miss search
     judged = [index for index, item in enumerate(searches, start=1) if item.code == code]
     matches = [index for index in judged if searches[index - 1].purpose == "match"]

@@ -205,15 +205,15 @@ def run(deck, folder, name, timeout_s=3300):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
-    retries = [("a largest step of", dataclasses.replace(deck, step=deck.step * RETRY_STEP)),
-               ("", dataclasses.replace(deck, options=RETRY_OPTIONS))]
-    for words, again in retries:
+    shorter = dataclasses.replace(deck, step=deck.step * RETRY_STEP)
+    retries = [(f"a largest step of {shorter.step * 1e12:.0f} ps", shorter),
+               (RETRY_OPTIONS, dataclasses.replace(deck, options=RETRY_OPTIONS))]
+    for described, again in retries:
         if not any("timestep too small" in line.lower() for line in problems):
             break
         where = re.search(r"time = ([0-9.eE+-]+).*?node \"([^\"]+)\"", problems[0])
         at = f" at {float(where.group(1)) * 1e9:.1f} ns on node {where.group(2)}" if where else ""
-        log(f"{name}: the time step fell below its floor{at}; running the whole deck again with "
-            + (f"{words} {again.step * 1e12:.0f} ps" if words else again.options))
+        log(f"{name}: the time step fell below its floor{at}; running the whole deck again with {described}")
         deck = again
         code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
     if code != 0 or problems:

@@ -56,6 +56,23 @@ def sweep_searches(vref, codes=range(trim.CODES), margins=False):
     return searches
 
 
+def judged_searches(code, vref):
+    """A match and a one-bit miss search at one code, both against VREF."""
+    return [Search(code, BASE_KEY, vref, "match"), Search(code, BASE_KEY ^ (1 << FLIP_COLUMN), vref, "miss")]
+
+
+def corner_searches(code, vref, sample):
+    """The trim bench's searches at the corner: a sample judges the tester's
+    code alone; a plain run sweeps every code, then judges the tester's code
+    and the mid code."""
+    if sample:
+        return judged_searches(code, vref)
+    searches = sweep_searches(vref)
+    for judged in sorted({code, trim.MID_CODE}):
+        searches += judged_searches(judged, vref)
+    return searches
+
+
 def probes(instance):
     saves = ["v(clk)", "v(vref)", "i(vsupply)"]
     for name, row in ROWS.items():

@@ -119,3 +119,15 @@ def test_vref_excursion_of_a_known_dip():
     results = [(slice.Search(0, 0, VREF, "match"), {"r": (decision, 0.5)})]
     got = slice.vref_excursion({"time": time, "v(vref)": vref}, results, clock)
     assert got * 1e3 == pytest.approx(8, abs=0.05)
+
+
+def test_corner_searches_of_a_sample_and_of_a_plain_run():
+    sample = slice.corner_searches(5, VREF, sample=True)
+    assert [(s.code, s.purpose, s.vref) for s in sample] == [(5, "match", VREF), (5, "miss", VREF)]
+    assert sample[0].key != sample[1].key
+    plain = slice.corner_searches(5, VREF, sample=False)
+    sweep = slice.sweep_searches(VREF)
+    assert plain[:len(sweep)] == sweep
+    # the tester's code and the mid code are judged after the sweep, lower code first
+    assert [(s.code, s.purpose) for s in plain[len(sweep):]] == [(5, "match"), (5, "miss"), (8, "match"), (8, "miss")]
+    assert len(slice.corner_searches(trim.MID_CODE, VREF, sample=False)) == len(sweep) + 2
