@@ -37,82 +37,82 @@ xmg3m g3   t3   vss  vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08
 * 20 units put the window's timing edge near code 8 at ss 1.08 V 85 C.
 xmub0 db0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ unit: 2 uA
 xmsb0 db0 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 5 mV drop at 2 uA
-xmub1 db1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb1 db1 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub2 db2 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb2 db2 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub3 db3 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb3 db3 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub4 db4 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb4 db4 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub5 db5 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb5 db5 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub6 db6 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb6 db6 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub7 db7 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb7 db7 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub8 db8 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb8 db8 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub9 db9 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb9 db9 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub10 db10 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb10 db10 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub11 db11 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb11 db11 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub12 db12 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb12 db12 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub13 db13 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb13 db13 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub14 db14 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb14 db14 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub15 db15 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb15 db15 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub16 db16 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb16 db16 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub17 db17 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb17 db17 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub18 db18 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb18 db18 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmub19 db19 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xmsb19 db19 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmub1 db1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb1 db1 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub2 db2 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb2 db2 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub3 db3 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb3 db3 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub4 db4 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb4 db4 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub5 db5 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb5 db5 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub6 db6 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb6 db6 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub7 db7 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb7 db7 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub8 db8 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb8 db8 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub9 db9 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb9 db9 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub10 db10 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb10 db10 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub11 db11 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb11 db11 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub12 db12 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb12 db12 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub13 db13 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb13 db13 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub14 db14 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb14 db14 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub15 db15 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb15 db15 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub16 db16 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb16 db16 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub17 db17 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb17 db17 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub18 db18 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb18 db18 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmub19 db19 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xmsb19 db19 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
 
 * bit 0: 1 unit
-xmu0_0 d0_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms0_0 d0_0 e0   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmu0_0 d0_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms0_0 d0_0 e0   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
 
 * bit 1: 2 units
-xmu1_0 d1_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms1_0 d1_0 e1   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu1_1 d1_1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms1_1 d1_1 e1   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmu1_0 d1_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms1_0 d1_0 e1   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu1_1 d1_1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms1_1 d1_1 e1   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
 
 * bit 2: 4 units
-xmu2_0 d2_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms2_0 d2_0 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu2_1 d2_1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms2_1 d2_1 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu2_2 d2_2 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms2_2 d2_2 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu2_3 d2_3 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms2_3 d2_3 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmu2_0 d2_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms2_0 d2_0 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu2_1 d2_1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms2_1 d2_1 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu2_2 d2_2 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms2_2 d2_2 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu2_3 d2_3 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms2_3 d2_3 e2   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
 
 * bit 3: 8 units
-xmu3_0 d3_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_0 d3_0 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_1 d3_1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_1 d3_1 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_2 d3_2 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_2 d3_2 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_3 d3_3 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_3 d3_3 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_4 d3_4 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_4 d3_4 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_5 d3_5 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_5 d3_5 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_6 d3_6 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_6 d3_6 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xmu3_7 d3_7 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xms3_7 d3_7 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xmu3_0 d3_0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_0 d3_0 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_1 d3_1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_1 d3_1 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_2 d3_2 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_2 d3_2 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_3 d3_3 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_3 d3_3 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_4 d3_4 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_4 d3_4 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_5 d3_5 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_5 d3_5 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_6 d3_6 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_6 d3_6 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
+xmu3_7 d3_7 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
+xms3_7 d3_7 e3   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ as xmsb0: one unit switch
 
 * cascode and discharge
 xmc  ml   vbc  sa  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ 0.2 V overdrive at 67 uA, 4 fF on ML
