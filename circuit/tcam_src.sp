@@ -34,7 +34,8 @@ xmg3m g3   t3   vss  vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08
 * charge never reaches the match line.
 
 * base: 20 units, always on
-* 20 units put the window's timing edge near code 8 at ss 1.08 V 85 C.
+* 20 units, set for the trim window's timing edge at ss 1.08 V 85 C; the
+* trim there (CI on c3359a8) gave codes 4 to 6.
 xmub0 db0 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ unit: 2 uA
 xmsb0 db0 eb   sa  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 5 mV drop at 2 uA
 xmub1 db1 vbp  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmub0: one unit source
