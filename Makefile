@@ -32,11 +32,15 @@ unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== pending (signoff/pending)"; cat signoff/pending
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== pending (signoff/pending)"; cat signoff/pending; \
+	echo "== ngspice CPU time"; \
+	$(PYTHON) -m tcam.cpu $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

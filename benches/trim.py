@@ -17,6 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tcam import bench, slice, trim  # noqa: E402
+from tcam import waveform as wf  # noqa: E402
 
 def main():
     corner = bench.Corner.from_environment()
@@ -40,7 +41,9 @@ def main():
     bench.figure("matched_margin_mv", matched * 1e3, 4)
     bench.figure("matched_minus_vref_mv", matched_vref * 1e3, 4)
     bench.figure("wrong_flags_at_code", wrong)
-    bench.figure("vref_excursion_mv", slice.vref_excursion(waves, results, clock) * 1e3, 4)
+    windows = slice.decision_windows(results, clock)
+    bench.figure("vref_excursion_mv", wf.excursion(waves["time"], waves["v(vref)"], windows) * 1e3, 4)
+    bench.figure("vbp_excursion_mv", wf.excursion(waves["time"], waves["v(xslice.vbp)"], windows) * 1e3, 4)
     bench.figure("code", code)
     bench.figure("tester_window_codes", tester_window.width)
     bench.figure("trim_vdd", trim.TRIM_VDD)

@@ -149,9 +149,10 @@ def macro_netlist():
 # trim slice
 # ----------------------------------------------------------------------------
 SLICE_ROWS = {"a": 0, "b": 1, "r": RESERVED, "p": REPLICA}
-SLICE_PORTS = (["CLK", "CMD_SEARCH"] + bus("KEY", COLUMNS) + bus("TRIM", 4)
+SLICE_PORTS = (["CLK", "CMD_SEARCH", "KEY_0"] + bus("TRIM", 4)
                + ["IBIAS", "VREF", "FLAG_A", "FLAG_B", "FLAG_R", "DONE", "VPWR", "VSS"])
 KEY_LATCH_COLUMN = 0
+STATIC_COLUMNS = COLUMNS - 1
 OTHER_ROWS = ROWS - len(SLICE_ROWS)
 
 
@@ -165,6 +166,47 @@ def subcircuit(path):
     header = re.search(r"^\.subckt\s+\S+\s+(.*)$", text, re.M | re.I)
     devices = [line.split("$")[0].split() for line in text.splitlines() if re.match(r"^x", line, re.I)]
     return header.group(1).split(), devices
+
+
+def sizes(device):
+    return dict(field.split("=") for field in device[6:] if "=" in field)
+
+
+def merged(name, nodes, model, fields, count):
+    """One kit device standing for count equal devices in parallel.
+
+    A single finger: with ng set to the count, the kit's model gave the line
+    16% less capacitance than the separate devices, and one wide finger
+    within 0.5%.
+    """
+    width = float(fields["w"].rstrip("u")) * count
+    area = float(fields["as"].rstrip("p")) * count
+    perimeter = float(fields["ps"].rstrip("u")) * count
+    return (f"{name} {' '.join(nodes)} {model} w={width:.2f}u l={fields['l']} "
+            f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u")
+
+
+def static_stacks(row, replica):
+    """The compare stacks of a row's fifteen matched columns whose keys never change.
+
+    In a matched column one branch has its search device on and its storage
+    device off, the other the reverse (the replica's storage is off in both),
+    whatever the key bit, so the fifteen columns are two merged branches.
+    """
+    ports, devices = subcircuit(HERE / "tcam_cell.sp")
+    stored = "VSS" if replica else "VPWR"
+    levels = {"sl": "VPWR", "slb": "VSS", "y": "VSS", "x": stored, "ml": f"ml_{row}", "vss": "VSS",
+              "ns": f"ns_{row}", "nsb": f"nsb_{row}"}
+    lines = []
+    for device in devices:
+        drain, gate, source, bulk = device[1:5]
+        if gate not in ("sl", "slb", "x", "y") or drain not in ("ml", "ns", "nsb"):
+            continue
+        nodes = [levels[node] for node in (drain, gate, source, bulk)]
+        lines.append(merged(f"{device[0]}_{row}", nodes, device[5], sizes(device), STATIC_COLUMNS))
+    if len(lines) != 4:
+        raise SystemExit(f"tcam_cell.sp: expected four compare-stack devices, found {len(lines)}")
+    return lines
 
 
 def channel_gate_loads():
@@ -182,10 +224,10 @@ def channel_gate_loads():
             net = connection.get(gate)
             if net not in CHANNEL_NETS:
                 continue
-            sizes = dict(field.split("=") for field in device[6:] if "=" in field)
-            width = float(sizes["w"].rstrip("u"))
-            length = float(sizes["l"].rstrip("u"))
-            fingers = int(sizes.get("ng", 1))
+            fields = sizes(device)
+            width = float(fields["w"].rstrip("u"))
+            length = float(fields["l"].rstrip("u"))
+            fingers = int(fields.get("ng", 1))
             key = (model, length)
             entry = loads.setdefault(CHANNEL_NETS[net], {}).setdefault(key, [0.0, 0])
             entry[0] += width
@@ -196,9 +238,10 @@ def channel_gate_loads():
 
 def slice_netlist():
     lines = banner("tcam_slice.sp", "trim slice: reserved, replica, two user rows")
-    lines += ["* Rows a and b stand for user words 0 and 1. Their storage and the reserved",
-              "* word's is set by .ic on xc<row>_<column>.x/.xb/.y/.yb, with word lines held",
-              "* low; the replica is tied don't-care as in the array.",
+    lines += ["* Rows a and b stand for user words 0 and 1. Column 0 is the only one whose",
+              "* key changes: its cells are whole, with storage set by .ic on",
+              "* xc<row>_0.x/.xb/.y/.yb and word lines held low. The other fifteen columns",
+              "* always match, so each row has them as two merged compare branches.",
               "", ".subckt tcam_slice " + " ".join(SLICE_PORTS)]
 
     lines += ["", "* sequencer output cells on the macro's clock load"]
@@ -209,29 +252,27 @@ def slice_netlist():
     lines.append("xvgate vgate_g CLK VSS VPWR VSS sg13g2_lgcp_1")
     lines.append(f"xkeylatch keyq_{KEY_LATCH_COLUMN} KEY_{KEY_LATCH_COLUMN} clk_n VPWR VSS sg13g2_dlhq_1")
 
-    lines += ["", "* search-line drivers"]
-    for column in range(COLUMNS):
-        source = f"keyq_{column}" if column == KEY_LATCH_COLUMN else f"KEY_{column}"
-        lines.append(f"xsl{column} {source} sl_{column} slb_{column} VPWR VSS tcam_sldrv")
+    lines += ["", "* search-line driver of column 0"]
+    column = KEY_LATCH_COLUMN
+    lines.append(f"xsl{column} keyq_{column} sl_{column} slb_{column} VPWR VSS tcam_sldrv")
 
     for name, row in SLICE_ROWS.items():
         lines += ["", f"* row {row}"]
-        for column in range(COLUMNS):
-            wordline = "VPWR" if row == REPLICA else "VSS"
-            lines.append(f"xc{row}_{column} VSS VPWR VSS VPWR {wordline} sl_{column} slb_{column} ml_{row} "
-                         "VPWR VSS tcam_cell")
+        wordline = "VPWR" if row == REPLICA else "VSS"
+        lines.append(f"xc{row}_{column} VSS VPWR VSS VPWR {wordline} sl_{column} slb_{column} ml_{row} "
+                     "VPWR VSS tcam_cell")
+        lines += static_stacks(row, row == REPLICA)
         lines.append(wire(f"ml_{row}", f"ml_{row}", COLUMNS * ML_WIRE_FF).replace(" vss ", " VSS "))
         flag = {"a": "FLAG_A", "b": "FLAG_B", "r": "FLAG_R", "p": "DONE"}[name]
         lines.append(channel_line(row, "VPWR").replace(f"flag_{row}", flag))
 
-    lines += ["", "* other rows' gate load on the search lines (kit devices, one per line)"]
+    lines += ["", "* other rows' gate load on column 0's search lines"]
     width = 0.6 * OTHER_ROWS
-    for column in range(COLUMNS):
-        for line in ("sl", "slb"):
-            lines.append(f"xload_{line}{column} VSS {line}_{column} VSS VSS sg13_lv_nmos w={width:.2f}u l=0.13u "
-                         f"ng={OTHER_ROWS} as={width * 0.34:.3f}p ad={width * 0.34:.3f}p "
-                         f"ps={2 * (width + 0.34 * OTHER_ROWS):.2f}u pd={2 * (width + 0.34 * OTHER_ROWS):.2f}u")
-            lines.append(wire(f"{line}_{column}", f"{line}_{column}", ROWS * COLUMN_WIRE_FF).replace(" vss ", " VSS "))
+    for line in ("sl", "slb"):
+        lines.append(f"xload_{line}{column} VSS {line}_{column} VSS VSS sg13_lv_nmos w={width:.2f}u l=0.13u "
+                     f"ng={OTHER_ROWS} as={width * 0.34:.3f}p ad={width * 0.34:.3f}p "
+                     f"ps={2 * (width + 0.34 * OTHER_ROWS):.2f}u pd={2 * (width + 0.34 * OTHER_ROWS):.2f}u")
+        lines.append(wire(f"{line}_{column}", f"{line}_{column}", ROWS * COLUMN_WIRE_FF).replace(" vss ", " VSS "))
 
     lines += ["", "* other rows' channels: their gate load on the shared nets, as kit devices"]
     for net, loads in channel_gate_loads().items():

@@ -8,9 +8,9 @@ header ($SIGNOFF_HEADER) and the listed blocks ($SIGNOFF_NETLIST). Figures go
 to standard output as `name = value`; everything else goes to stderr.
 """
 
-import dataclasses
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -27,6 +27,7 @@ SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 SEQ_NETLIST = ROOT / "build" / "synth" / "tcam_seq.sp"
 CIRCUIT = ROOT / "circuit"
 
+CPU_SUFFIX = ".cpu_s"    # ngspice's CPU seconds, written beside each run's log
 EDGE = 60e-12            # pin rise and fall time
 SOURCE_OHMS = 200        # pin source impedance
 HOLD = 0.3e-9            # inputs change this long after CLK rise
@@ -166,14 +167,6 @@ class Deck:
         return "\n".join(lines)
 
 
-# The kit's MOS models sometimes stop a transient with 'timestep too small'
-# at reltol 1e-3 on a stiff pin or bias node. Where it happens depends on the
-# step sequence: the same macro deck stopped at 4.8 ns in a 148 ns run and
-# ran through when cut to 8 ns. A run that stops so is run again with a
-# shorter largest step (same iterations, other steps), then at reltol 1e-4
-# (about three times the iterations), and says so in its log.
-RETRY_STEP = 0.7
-RETRY_OPTIONS = "method=gear reltol=1e-4"
 PROBLEM = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", re.I)
 
 
@@ -183,6 +176,7 @@ def _ngspice(deck, folder, name, timeout_s):
     deck_file.write_text(deck.text(f"{name}.txt"))
     environ = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     log(f"ngspice {deck_file}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, env=environ,
                               capture_output=True, text=True, timeout=timeout_s)
@@ -191,6 +185,10 @@ def _ngspice(deck, folder, name, timeout_s):
                  for part in (expired.stdout, expired.stderr) if part]
         (folder / f"{name}.log").write_bytes(b"".join(parts))
         raise SimulationError(f"{name}: ngspice took longer than {timeout_s} s") from None
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        (folder / f"{name}{CPU_SUFFIX}").write_text(f"{seconds:.1f}\n")
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     # A failed operating point falls back to a transient one and leaves latches
@@ -199,23 +197,16 @@ def _ngspice(deck, folder, name, timeout_s):
     return done.returncode, done.stdout, problems
 
 
-def run(deck, folder, name, timeout_s=3300):
-    """Run one deck in folder; returns the waveforms read back."""
+def run(deck, folder, name, timeout_s=1500):
+    """Run one deck in folder; returns the waveforms read back.
+
+    A run that ngspice stops, or whose output names a problem, fails the
+    bench: it is never run again with other options.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
-    shorter = dataclasses.replace(deck, step=deck.step * RETRY_STEP)
-    retries = [(f"a largest step of {shorter.step * 1e12:.0f} ps", shorter),
-               (RETRY_OPTIONS, dataclasses.replace(deck, options=RETRY_OPTIONS))]
-    for described, again in retries:
-        if not any("timestep too small" in line.lower() for line in problems):
-            break
-        where = re.search(r"time = ([0-9.eE+-]+).*?node \"([^\"]+)\"", problems[0])
-        at = f" at {float(where.group(1)) * 1e9:.1f} ns on node {where.group(2)}" if where else ""
-        log(f"{name}: the time step fell below its floor{at}; running the whole deck again with {described}")
-        deck = again
-        code, stdout, problems = _ngspice(deck, folder, name, timeout_s)
     if code != 0 or problems:
         raise SimulationError(f"{name}: ngspice failed ({code}): " + "; ".join(problems[:5]))
     iterations = re.search(r"Transient iterations\s*=\s*(\d+)", stdout)

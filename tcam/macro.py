@@ -100,10 +100,10 @@ class MacroRun:
         return deck, clock
 
 
-def storage_ic(prefix, data, care):
+def storage_ic(prefix, data, care, columns=range(WIDTH)):
     """.ic lines that store one ternary word in a row's cells (prefix xdut.xarr.xc<row>)."""
     lines = []
-    for column in range(WIDTH):
+    for column in columns:
         bit, cared = (data >> column) & 1, (care >> column) & 1
         x, y = bit and cared, cared and not bit
         for node, level in (("x", x), ("xb", not x), ("y", y), ("yb", not y)):

@@ -45,11 +45,15 @@ def macro_words():
 
 
 def macro_keys():
-    """Twelve search keys: all-match, paired single-bit flips, all-miss."""
-    keys = [BASE_KEY]
-    keys += [BASE_KEY ^ (1 << column) ^ (1 << (column + 8)) for column in range(7)]
-    keys += [BASE_KEY ^ (1 << 7), BASE_KEY ^ (1 << 15), BASE_KEY, BASE_KEY ^ MASK]
-    return keys
+    """Seven search keys: all-match, three comb keys, column 15 alone, all-miss, all-match.
+
+    Word i cares columns i and i+1, so a key that flips every third column
+    misses each word that holds one flipped column by exactly that bit; the
+    three offsets reach columns 0 to 14, and two neighbouring words miss
+    together. Column 15 is cared only by the all-care word.
+    """
+    combs = [sum(1 << column for column in range(offset, WIDTH, 3)) for offset in range(3)]
+    return [BASE_KEY] + [BASE_KEY ^ comb for comb in combs] + [BASE_KEY ^ (1 << 15), BASE_KEY ^ MASK, BASE_KEY]
 
 
 def macro_pattern():

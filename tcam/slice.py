@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 from . import bench, macro, search, trim
 from . import waveform as wf
-from .pattern import BASE_KEY, WIDTH
+from .pattern import BASE_KEY
 
 ROWS = {"a": 0, "b": 1, "r": 16, "p": 17}
 FLAG_PIN = {"a": "flag_a", "b": "flag_b", "r": "flag_r", "p": "done"}
@@ -32,7 +32,7 @@ def storage_ic(instance):
     lines = []
     for name, (data, care) in stored_words().items():
         if name != "p":                              # the replica is tied don't-care
-            lines += macro.storage_ic(f"{instance}.xc{ROWS[name]}", data, care)
+            lines += macro.storage_ic(f"{instance}.xc{ROWS[name]}", data, care, [FLIP_COLUMN])
     return lines
 
 
@@ -74,7 +74,7 @@ def corner_searches(code, vref, sample):
 
 
 def probes(instance):
-    saves = ["v(clk)", "v(vref)", "i(vsupply)"]
+    saves = ["v(clk)", "v(vref)", f"v({instance}.vbp)", "i(vsupply)"]
     for name, row in ROWS.items():
         saves.append(f"v({instance}.ml_{row})")
         saves.append(f"v({FLAG_PIN[name]})")
@@ -82,8 +82,8 @@ def probes(instance):
     return saves
 
 
-def slice_deck(header, corner, searches, vdd, forced=None):
-    """One transient over the searches; forced maps a row to ML offsets a search."""
+def slice_deck(header, corner, searches, vdd, bisect=()):
+    """One transient over the searches; bisect names rows whose lines are forced."""
     clock = bench.Clock(PERIOD, start=SETTLE)
     cycles = len(searches) + 1                       # a first search settles the latches
     body = ["vsupply vpwr 0 {vdd}", bench.IBIAS_SOURCE, bench.IBIAS_PAD]
@@ -101,31 +101,20 @@ def slice_deck(header, corner, searches, vdd, forced=None):
             trim_events[bit].append((before(index - 1), (item.code >> bit) & 1))
         vref_points += [(before(index - 1), vref_points[-1][1]), (before(index - 1) + 0.1e-9, item.vref)]
     first = searches[0]
-    for column in range(WIDTH):
-        level = (BASE_KEY >> column) & 1
-        if column == FLIP_COLUMN:
-            body += bench.pin_source(f"key{column}", f"key_{column}", key_events, level, vdd)
-        else:
-            body += bench.pin_source(f"key{column}", f"key_{column}", [], level, vdd)
+    body += bench.pin_source(f"key{FLIP_COLUMN}", f"key_{FLIP_COLUMN}", key_events,
+                             (BASE_KEY >> FLIP_COLUMN) & 1, vdd)
     for bit in range(4):
         body += bench.pin_source(f"trim{bit}", f"trim_{bit}", trim_events[bit], (first.code >> bit) & 1, vdd)
     body.append("v_vref vref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in vref_points) + ")")
     body.append("r_vref vref_src vref 100")
-    body.append("xslice clk cmd_search " + " ".join(f"key_{c}" for c in range(WIDTH))
-                + " " + " ".join(f"trim_{b}" for b in range(4))
+    body.append(f"xslice clk cmd_search key_{FLIP_COLUMN} " + " ".join(f"trim_{b}" for b in range(4))
                 + " ibias vref flag_a flag_b flag_r done vpwr 0 tcam_slice")
     body += storage_ic("xslice")
-    if forced:
-        for name, offsets in forced.items():
-            points = [(0.0, 0.0)]
-            for index, offset in enumerate(offsets, start=1):
-                level = searches[index - 1].vref + offset
-                points += [(clock.rise(index) - 0.3e-9, points[-1][1]), (clock.rise(index) - 0.2e-9, level)]
-            body.append(f"v_force_{name} force_{name} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
-            body.append(f"r_force_{name} force_{name} xslice.ml_{ROWS[name]} 1")
+    if bisect:
+        body += bisection(clock, len(searches), searches[0].vref, vdd, bisect)
     deck = bench.Deck("tcam16x16 trim slice", header, bench.cell_includes(corner)
                       + [bench.CIRCUIT / "tcam_slice.sp"], body, stop=clock.fall(cycles) + 0.5e-9,
-                      saves=probes("xslice"))
+                      saves=probes("xslice") + [f"v(level_{name})" for name in bisect])
     return deck, clock
 
 
@@ -215,64 +204,88 @@ def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF):
     return Point(matching["r"][0].delay, vref - peak, power)
 
 
-# Forced match-line levels about VREF, one a search: 5 mV steps over +-45 mV.
-# The sa block bench's four mismatch samples at ss 1.08 V 85 C trip 1 to
-# 11 mV above VREF, and the slice's plain runs trip 0 to 10 mV below it, so
-# the range leaves more than 30 mV beyond the spread seen on either side.
-TRIP_OFFSETS = [offset * 1e-3 for offset in range(-45, 50, 5)]
+# Bisection of each forced line about VREF: the first search at VREF, then a
+# step of 40 mV halved each search, down if the latch read a match and up if
+# it read a miss. Seven searches cover VREF +-79 mV to 1.25 mV. The sa block
+# bench's samples trip within a few mV of VREF, and the slice's samples on
+# the first cut spread over -45 to +15 mV.
+BISECTION_STEPS = [0.040 / 2 ** step for step in range(6)]
+BISECTION_CAP = 1e-12
+OBSERVED = ("a", "b", "r")
+
+
+def bisection(clock, count, start, vdd, rows):
+    """Bench lines that force each named row's line to its bisection level.
+
+    Each level is held on an ideal capacitor. In the precharge after search
+    k, a current reads that row's flag and moves the level by the k-th step,
+    so the next search sees it, all in one transient. The level reaches the
+    line through 1 Ohm.
+    """
+    points = [(0.0, 0.0)]
+    for index in range(1, min(count, len(BISECTION_STEPS) + 1)):
+        begin, end = clock.fall(index) + 0.3e-9, clock.rise(index + 1) - 0.6e-9
+        height = BISECTION_STEPS[index - 1] / (end - begin - bench.EDGE)
+        points += [(begin, 0.0), (begin + bench.EDGE, height), (end - bench.EDGE, height), (end, 0.0)]
+    lines = ["v_step step 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")",
+             f"v_level_start level_start 0 {start:g}"]
+    for name in rows:
+        flag, row = FLAG_PIN[name], ROWS[name]
+        lines += [f"c_level_{name} level_{name} 0 {BISECTION_CAP:g}",
+                  f"r_level_{name} level_{name} level_start 1e12",
+                  f"b_level_{name} 0 level_{name} i={BISECTION_CAP:g}*v(step)*(1-2*u(v({flag})-{vdd / 2:g}))",
+                  f"e_force_{name} force_{name} 0 level_{name} 0 1",
+                  f"r_force_{name} force_{name} xslice.ml_{row} 1"]
+    return lines
 
 
 def trip_points(corner, folder, code, vdd, temp, vref=VREF):
     """Each observed row's latch trip voltage on this die at the corner.
 
-    The match lines of rows a, b and r are forced in a staircase around VREF,
-    one level a search; the trip point lies between the highest level read as
-    a miss and the lowest read as a match. Returns the lower bound of each,
+    The lines of rows a, b and r are forced, each by its own bisection, one
+    level a search; the trip point lies between the highest level read as a
+    miss and the lowest read as a match. Returns the lower bound of each,
     which makes the margin taken from it the smaller one.
     """
     header = corner.header_at(vdd, temp)
-    searches = [Search(code, BASE_KEY, vref, "trip") for _ in TRIP_OFFSETS]
-    forced = {name: TRIP_OFFSETS for name in ("a", "b", "r")}
-    deck, clock = slice_deck(header, corner, searches, vdd, forced)
+    searches = [Search(code, BASE_KEY, vref, "trip") for _ in range(len(BISECTION_STEPS) + 1)]
+    deck, clock = slice_deck(header, corner, searches, vdd, OBSERVED)
     deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
     waves = bench.run(deck, folder, "trip")
-    trips = {}
     results = read_searches(waves, clock, searches, vdd)
-    for name in forced:
-        levels = [(item.vref + offset, rows[name][0].match)
-                  for offset, (item, rows) in zip(TRIP_OFFSETS, results)]
-        trips[name] = trip_from_staircase(levels)
+    trips = {}
+    for name in OBSERVED:
+        levels = [(wf.value_at(waves["time"], waves[f"v(level_{name})"], clock.rise(index)), rows[name][0].match)
+                  for index, (item, rows) in enumerate(results, start=1)]
+        bench.log(f"trip search, row {name}: " + ", ".join(f"{level * 1e3:.2f} mV {'match' if match else 'miss'}"
+                                                            for level, match in levels))
+        trips[name] = trip_from_levels(levels)
     return trips
 
 
-def trip_from_staircase(levels):
+def trip_from_levels(levels):
     """Lower bound of the trip point from (input level, decided match) pairs."""
     misses = [level for level, match in levels if not match]
     matches = [level for level, match in levels if match]
     if not misses or not matches:
-        raise wf.MeasurementError("the staircase does not straddle the latch trip point")
+        raise wf.MeasurementError("the forced levels do not straddle the latch trip point")
     if max(misses) > min(matches):
-        raise wf.MeasurementError("latch decisions are not monotonic over the staircase")
+        raise wf.MeasurementError("latch decisions are not monotonic over the forced levels")
     return max(misses)
 
 
 # ----------------------------------------------------------------------------
 # judgement at the corner
 # ----------------------------------------------------------------------------
-OBSERVED = ("a", "b", "r")
 
 
-def vref_excursion(waves, results, clock):
-    """Largest move of the on-chip VREF from its value at CLK rise, through each decision."""
-    worst = 0.0
-    time, vref = waves["time"], waves["v(vref)"]
+def decision_windows(results, clock):
+    """(CLK rise, last decision) of each search, the window a bias excursion counts in."""
+    windows = []
     for index, (item, rows) in enumerate(results, start=1):
-        start = clock.rise(index)
-        settled = wf.value_at(time, vref, start)
         stop = max(decision.latched_at or decision.deadline for decision, _ in rows.values())
-        worst = max(worst, wf.window_max(time, vref, start, stop) - settled,
-                    settled + wf.window_max(time, -vref, start, stop))
-    return worst
+        windows.append((clock.rise(index), stop))
+    return windows
 
 
 def judge(results, trips, code):

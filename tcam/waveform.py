@@ -154,6 +154,18 @@ def window_max(time, value, start, stop):
     return float(_window(time, value, start, stop)[1].max())
 
 
+def excursion(time, value, windows):
+    """Largest move either way from the value at each window's start, over (start, stop) windows."""
+    if not windows:
+        raise MeasurementError("no window to measure an excursion over")
+    worst = 0.0
+    for start, stop in windows:
+        settled = value_at(time, value, start)
+        inside = _window(time, value, start, stop)[1]
+        worst = max(worst, float(inside.max()) - settled, settled - float(inside.min()))
+    return worst
+
+
 def average(time, value, start, stop):
     """Time average over [start, stop] by the trapezoidal rule."""
     t, v = _window(time, value, start, stop)

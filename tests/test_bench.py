@@ -50,7 +50,8 @@ FAKE_NGSPICE = r'''#!/usr/bin/env python3
 import sys
 deck = open(sys.argv[-1]).read()
 mode = open("mode").read().strip()
-if mode == "stiff" and "reltol=1e-4" not in deck or mode == "step" and "1.4e-10" not in deck:
+open("calls", "a").write("run\n")
+if mode == "stiff":
     print("doAnalyses: TRAN:  Timestep too small; time = 4.8e-09, timestep = 2.5e-22: trouble with node \"ibias\"")
     print("run simulation(s) aborted")
     print("Error: incomplete or empty netlist")
@@ -84,21 +85,11 @@ def test_run_reads_the_waves(tmp_path, monkeypatch):
     assert "reltol=1e-3" in (folder / "deck.sp").read_text()
 
 
-def test_a_stiff_run_is_run_once_more_at_the_tighter_tolerance(tmp_path, monkeypatch, capsys):
+def test_a_stopped_run_fails_once_with_the_message_of_ngspice(tmp_path, monkeypatch):
     folder = fake_ngspice(tmp_path, monkeypatch, "stiff")
-    waves = bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
-    assert list(waves["v(a)"]) == [0.0, 1.0]
-    assert f".option {bench.RETRY_OPTIONS}" in (folder / "deck.sp").read_text()
-    assert "running the whole deck again with" in capsys.readouterr().err
-
-
-def test_a_stiff_run_is_first_run_again_with_a_shorter_step(tmp_path, monkeypatch, capsys):
-    folder = fake_ngspice(tmp_path, monkeypatch, "step")
-    bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
-    text = (folder / "deck.sp").read_text()
-    assert ".tran 1.4e-10" in text and "reltol=1e-3" in text
-    said = capsys.readouterr().err
-    assert "a largest step of 140 ps" in said and "at 4.8 ns on node ibias" in said
+    with pytest.raises(bench.SimulationError, match="Timestep too small; time = 4.8e-09"):
+        bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
+    assert (folder / "calls").read_text().count("run") == 1
 
 
 def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):

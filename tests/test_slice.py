@@ -1,46 +1,71 @@
 # ----------------------------------------------------------------------------
 # test_slice.py: trip points, code results and the slice's storage
 # ----------------------------------------------------------------------------
+import numpy as np
 import pytest
 
-from tcam import search, slice, trim
+from tcam import bench, search, slice, trim
 from tcam import waveform as wf
 
 VREF = 0.35
 
 
-def staircase(trip):
-    return [(VREF + offset, VREF + offset > trip) for offset in slice.TRIP_OFFSETS]
+def bisected(trip):
+    """Levels and decisions of a bisection about VREF on a latch tripping at trip."""
+    level, levels = VREF, []
+    for step in slice.BISECTION_STEPS + [0.0]:
+        match = level > trip
+        levels.append((level, match))
+        level += -step if match else step
+    return levels
 
 
 def test_trip_point_with_a_known_offset():
-    trip = slice.trip_from_staircase(staircase(VREF - 0.025))
-    assert trip == pytest.approx(VREF - 0.025, abs=1e-9)
+    trip = slice.trip_from_levels(bisected(VREF - 0.025))
+    assert trip == pytest.approx(VREF - 0.025, abs=slice.BISECTION_STEPS[-1])
+    assert trip <= VREF - 0.025
     # a one-mismatch line peaking at VREF - 165 mV has 140 mV of margin, not 165
-    assert (trip - (VREF - 0.165)) * 1e3 == pytest.approx(140, abs=1e-6)
+    assert (trip - (VREF - 0.165)) * 1e3 == pytest.approx(140, abs=1.25)
 
 
 def test_trip_point_above_vref():
-    assert slice.trip_from_staircase(staircase(VREF + 0.012)) == pytest.approx(VREF + 0.010, abs=1e-9)
+    trip = slice.trip_from_levels(bisected(VREF + 0.012))
+    assert VREF + 0.012 - slice.BISECTION_STEPS[-1] <= trip <= VREF + 0.012
 
 
 def test_trip_point_in_either_order():
-    levels = staircase(VREF + 0.003)
-    assert slice.trip_from_staircase(list(reversed(levels))) == slice.trip_from_staircase(levels)
+    levels = bisected(VREF + 0.003)
+    assert slice.trip_from_levels(list(reversed(levels))) == slice.trip_from_levels(levels)
 
 
-def test_staircase_that_misses_the_trip_fails():
+def test_bisection_that_misses_the_trip_fails():
     with pytest.raises(wf.MeasurementError):
-        slice.trip_from_staircase(staircase(VREF + 0.5))
+        slice.trip_from_levels(bisected(VREF + 0.5))
     with pytest.raises(wf.MeasurementError):
-        slice.trip_from_staircase(staircase(VREF - 0.5))
+        slice.trip_from_levels(bisected(VREF - 0.5))
 
 
 def test_non_monotonic_decisions_fail():
-    levels = staircase(VREF)
-    levels[0] = (levels[0][0], True)
+    levels = bisected(VREF)
+    levels[0] = (VREF - 0.05, True)
     with pytest.raises(wf.MeasurementError):
-        slice.trip_from_staircase(levels)
+        slice.trip_from_levels(levels)
+
+
+def test_bisection_steps_move_the_level_by_each_step():
+    clock = bench.Clock(slice.PERIOD, start=slice.SETTLE)
+    lines = slice.bisection(clock, len(slice.BISECTION_STEPS) + 1, VREF, 1.2, ["a"])
+    step = lines[0]
+    values = [float(value) for value in step[step.index("(") + 1:-1].split()]
+    times, heights = values[0::2] + [clock.rise(len(slice.BISECTION_STEPS) + 2)], values[1::2] + [0.0]
+    area = [0.0]
+    for index in range(1, len(times)):
+        area.append(area[-1] + (times[index] - times[index - 1]) * (heights[index] + heights[index - 1]) / 2)
+    moved = [wf.value_at(np.array(times), np.array(area), clock.rise(index + 1)) - wf.value_at(
+        np.array(times), np.array(area), clock.rise(index)) for index in range(1, len(slice.BISECTION_STEPS) + 1)]
+    assert moved == pytest.approx(slice.BISECTION_STEPS, rel=1e-5)
+    assert any("u(v(flag_a)-0.6)" in line and "level_a" in line for line in lines)
+    assert any(line.startswith("r_force_a force_a xslice.ml_0 ") for line in lines)
 
 
 def decided(match):
@@ -62,9 +87,10 @@ def test_code_results_need_the_replica_and_the_reserved_word():
     assert (window.low, window.high, code) == (4, 10, 7)
 
 
-def test_storage_sets_every_cell_of_the_stored_rows():
+def test_storage_sets_the_flipped_column_of_the_stored_rows():
     lines = slice.storage_ic("xslice")
-    assert len(lines) == 3 * 16 * 4
+    assert len(lines) == 3 * 4
+    assert all(f"_{slice.FLIP_COLUMN}." in line for line in lines)
     assert ".ic v(xslice.xc1_0.x)={1*vdd}" in lines or ".ic v(xslice.xc1_0.x)={0*vdd}" in lines
     flipped = [line for line in lines if "xc1_0." in line]
     kept = [line for line in lines if "xc0_0." in line]
@@ -110,15 +136,22 @@ def test_judge_counts_a_wrong_flag_and_needs_its_code():
         slice.judge(judged_searches(0.2, 0.2), trips, 3)
 
 
-def test_vref_excursion_of_a_known_dip():
-    import numpy as np
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_excursion_of_a_known_dip_or_bump_within_the_decision(sign):
     clock = slice.bench.Clock(5e-9, start=4e-9)
     time = np.linspace(0, 20e-9, 20001)
-    vref = np.full_like(time, VREF) - 0.008 * np.exp(-((time - 9.8e-9) / 0.1e-9) ** 2)
+    vref = np.full_like(time, VREF) + sign * 0.008 * np.exp(-((time - 9.8e-9) / 0.1e-9) ** 2)
+    vref += 0.020 * np.exp(-((time - 11.0e-9) / 0.1e-9) ** 2)          # after the decision: not counted
     decision = search.Decision(True, 10.5e-9, 10.6e-9, 1.6e-9, 11.4e-9)
     results = [(slice.Search(0, 0, VREF, "match"), {"r": (decision, 0.5)})]
-    got = slice.vref_excursion({"time": time, "v(vref)": vref}, results, clock)
-    assert got * 1e3 == pytest.approx(8, abs=0.05)
+    windows = slice.decision_windows(results, clock)
+    assert windows == [pytest.approx((9e-9, 10.6e-9), rel=1e-9)]
+    assert wf.excursion(time, vref, windows) * 1e3 == pytest.approx(8, abs=0.05)
+
+
+def test_excursion_needs_a_window():
+    with pytest.raises(wf.MeasurementError):
+        wf.excursion(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [])
 
 
 def test_corner_searches_of_a_sample_and_of_a_plain_run():
