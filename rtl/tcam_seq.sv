@@ -46,10 +46,6 @@ module tcam_seq (
   sg13g2_lgcp_1 write_gate   (.GCLK(write_gclk), .CLK(CLK), .GATE(write_ok));
   sg13g2_buf_8  write_buffer (.X(WCLK), .A(write_gclk));
 
-  // valid clock gate (writes and reset only)
-  logic valid_clock;
-  sg13g2_lgcp_1 valid_gate (.GCLK(valid_clock), .CLK(CLK), .GATE(load_ok));
-
   // inverted clock for key latches and flag capture
   logic clock_n;
   sg13g2_inv_4 clock_inverter (.Y(clock_n), .A(CLK));
@@ -86,40 +82,42 @@ module tcam_seq (
     for (int row = 0; row < 17; row++) SEL[row] = (address_q == 5'(row));
   end
 
-  // valid bits
-  logic [16:0] valid;
-  always_ff @(posedge valid_clock) begin
-    if (!RST_N) valid <= '0;
-    else        valid <= valid | SEL;
-  end
-
   // command of this cycle
-  logic searching, refusing;
+  logic searching, refusing, writing, resetting;
   always_ff @(posedge CLK) begin
     searching <= search_ok;
     refusing  <= refused;
+    writing   <= write_ok;
+    resetting <= ~RST_N;
+  end
+
+  // valid bits
+  // Updated at CLK fall, with the flags, so that MATCH gated by them after
+  // the flops holds for a whole cycle.
+  logic [16:0] valid;
+  always_ff @(posedge clock_n) begin
+    if (resetting)    valid <= '0;
+    else if (writing) valid <= valid | SEL;
   end
 
   // flag capture at CLK fall
-  // FLAG and DONE each reach their flop through one gate, so a DONE that
-  // lands before the flags' setup time is seen by MATCH and ERR alike; DONE
-  // gates MATCH after the flops. Gated before the flops, DONE passed a gate
-  // that drove all 17 MATCH inputs, about 0.4 ns at 1.08 V on transistors,
-  // and a late DONE gave MATCH = 0 with ERR = 0.
+  // FLAG and DONE reach their flops with no gate in between, so a decision
+  // needs only the flop's setup before CLK fall (0.19 ns in the slow
+  // Liberty); the command flops, valid bits and reset gate them after.
   logic [16:0] flag_q;
-  logic        done_q;
+  logic        done_q, searched_q, refused_q, reset_q;
   always_ff @(posedge clock_n) begin
-    if (!RST_N) begin
-      flag_q <= '0;
-      done_q <= 1'b0;
-      ERR    <= 1'b0;
-    end else begin
-      flag_q <= FLAG & valid;
-      done_q <= searching & DONE;
-      ERR    <= refusing | (searching & ~DONE);
-    end
+    flag_q     <= FLAG;
+    done_q     <= DONE;
+    searched_q <= searching;
+    refused_q  <= refusing;
+    reset_q    <= resetting;
   end
-  assign MATCH     = flag_q[15:0] & {16{done_q}};
-  assign MATCH_RSV = flag_q[16] & done_q;
+
+  logic found;
+  assign found     = searched_q & done_q & ~reset_q;
+  assign MATCH     = flag_q[15:0] & valid[15:0] & {16{found}};
+  assign MATCH_RSV = flag_q[16] & valid[16] & found;
+  assign ERR       = ~reset_q & (refused_q | (searched_q & ~done_q));
 
 endmodule

@@ -14,9 +14,9 @@ from dataclasses import dataclass
 from . import waveform as wf
 
 # A flag is read as the sequencer captures it if it is high this long before
-# CLK fall: DONE's AND3 and the flop's setup in the kit's slow Liberty
-# (1.08 V, 125 C) take 0.41 ns, a user flag's 0.34 ns.
-SETUP = 0.4e-9
+# CLK fall: FLAG and DONE go straight into their flops, whose setup in the
+# kit's slow Liberty (1.08 V, 125 C) is 0.19 ns.
+SETUP = 0.2e-9
 
 # the StrongARM inside each tcam_channel: both sides held high in reset
 SA_INSTANCE = "xsa"
