@@ -2,9 +2,9 @@
 # ----------------------------------------------------------------------------
 # plot_search.py: match lines, VREF and flags of two slice searches (a PNG)
 # ----------------------------------------------------------------------------
-"""Draws docs/search_typ.png from the waveforms of a trim bench's corner run.
+"""Draws doc/search_typ.png from the waveforms of a trim bench's corner run.
 
-usage: docs/plot_search.py CORNER_TXT CODE OUT.png
+usage: doc/plot_search.py CORNER_TXT CODE OUT.png
 CORNER_TXT is corner/corner.txt of a plain trim run; CODE is the tester's
 code that run printed. The two searches drawn are the run's own searches at
 that code: the key that the reserved word matches, and the key with one bit

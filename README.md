@@ -41,9 +41,9 @@ Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit
 | response surface against Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.62 % printed, voided as above (10 seeded draws; delay 2.145 ns predicted, 2.169 ns simulated at its vector; margin to VREF 103.6 and 102.8 mV; slice power 0.704 and 0.698 mW) | the same conditions | CI |
 | wrong flags, search delay, trim code and window, typical | 0 | 0 flags, 1.793 ns, code 6, window 2 to 11 | typ 1.20 V 25 C | main job |
 
-![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](docs/search_typ.png)
+![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](doc/search_typ.png)
 
-The picture shows the trim slice at typical, the tester's code 5, from the CI run's plain trim run (drawn by docs/plot_search.py, which is committed beside it): matched lines ramp through VREF until the sense enable fires about 1.8 ns after CLK rise; a line with one mismatch settles near 0.1 V.
+The picture shows the trim slice at typical, the tester's code 5, from the CI run's plain trim run (drawn by doc/plot_search.py, which is committed beside it): matched lines ramp through VREF until the sense enable fires about 1.8 ns after CLK rise; a line with one mismatch settles near 0.1 V.
 
 Run time (R12), measured in the CI run on this machine (8 cores, gear integration, reltol 1e-3): the slice runs at 12 to 15 ms per Newton iteration and the whole macro at 88 to 101 ms; one trim sweep of 33 searches takes about 24,000 iterations and the macro's pattern of 29 cycles 18,000 to 21,000. Per run, in CPU-minutes of ngspice: macro 32 to 38 (five corners), trim plain 13 to 16, trim sample 8 to 10 (twenty), macro250 36, rsm 83 (three workers), power 21, and the macro at ss 1.08 V -40 C, stopped at the bench's 60 minutes. In all about 590 CPU-minutes, and CI took 1 h 54 min of wall time: over the plan's 200 CPU-minutes and 30 minutes, and the macro runs are over its 25 minutes a job. Levers taken, in this order: one transient steps TRIM through all 16 codes (the trim sweep); storage set by .ic where a bench does not write (power); the comparison of the slice's trim with the whole macro's runs outside CI (`make trim-macro`); 4 ns of settling from the operating point instead of a start with uic. Trapezoidal integration was tried as a lever and withdrawn: it decided latches by truncation error (Design notes, section 4). The next lever is the plan's searches-only macro run for the model bench.
 
@@ -71,4 +71,4 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | benches/ | command benches run by signoff (macro, trim, power, rsm) and block decks (benches/blocks, run with benches/blocks/run) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests (pytest), the sequencer bench (tests/seq) and test inputs (tests/cases) |
-| docs/ | datasheet, review table and design notes |
+| doc/ | datasheet, design notes and the design review record |
