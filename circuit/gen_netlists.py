@@ -186,54 +186,84 @@ def merged(name, nodes, model, fields, count):
             f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u")
 
 
-def static_stacks(row, replica):
-    """The compare stacks of a row's fifteen matched columns whose keys never change.
-
-    In a matched column one branch has its search device on and its storage
-    device off, the other the reverse (the replica's storage is off in both),
-    whatever the key bit, so the fifteen columns are two merged branches.
-    """
+def compare_stacks(name, line, levels, count):
+    """A cell's four compare devices, count of them merged, with gates at the given levels."""
     ports, devices = subcircuit(HERE / "tcam_cell.sp")
-    stored = "VSS" if replica else "VPWR"
-    levels = {"sl": "VPWR", "slb": "VSS", "y": "VSS", "x": stored, "ml": f"ml_{row}", "vss": "VSS",
-              "ns": f"ns_{row}", "nsb": f"nsb_{row}"}
+    nodes = dict(levels, ml=line, vss="VSS", ns=f"ns_{name}", nsb=f"nsb_{name}")
     lines = []
     for device in devices:
         drain, gate, source, bulk = device[1:5]
         if gate not in ("sl", "slb", "x", "y") or drain not in ("ml", "ns", "nsb"):
             continue
-        nodes = [levels[node] for node in (drain, gate, source, bulk)]
-        lines.append(merged(f"{device[0]}_{row}", nodes, device[5], sizes(device), STATIC_COLUMNS))
+        connected = [nodes[node] for node in (drain, gate, source, bulk)]
+        lines.append(merged(f"{device[0]}_{name}", connected, device[5], sizes(device), count))
     if len(lines) != 4:
         raise SystemExit(f"tcam_cell.sp: expected four compare-stack devices, found {len(lines)}")
     return lines
 
 
-def channel_gate_loads():
-    """Gate widths that one tcam_channel hangs on each shared net, by device kind and length."""
+# In a matched column one branch has its search device on and its storage
+# device off, the other the reverse (the replica's storage is off in both),
+# whatever the key bit. In a mismatched column one branch conducts and the
+# other is off.
+MATCHED = {"sl": "VPWR", "y": "VSS", "slb": "VSS", "x": "VPWR"}
+REPLICA_CELL = {"sl": "VPWR", "y": "VSS", "slb": "VSS", "x": "VSS"}
+MISMATCHED = {"sl": "VPWR", "y": "VPWR", "slb": "VSS", "x": "VSS"}
+
+
+def static_stacks(row, replica):
+    """The compare stacks of a row's fifteen matched columns whose keys never change."""
+    return compare_stacks(str(row), f"ml_{row}", REPLICA_CELL if replica else MATCHED, STATIC_COLUMNS)
+
+
+def merged_block(block, instance, connection, count):
+    """Every device of a block file, count copies merged into one, nets renamed.
+
+    Ports follow connection; inner nets take the instance as a prefix. MOS
+    widths and junctions scale with count (a device of several fingers
+    becomes one finger of the summed width), MIM plates keep their shape.
+    """
+    ports, devices = subcircuit(HERE / f"{block}.sp")
+    nets = dict(zip(ports, connection))
+
+    def net(name):
+        return nets.get(name, f"{instance}_{name}")
+
+    lines = []
+    for device in devices:
+        fields = sizes(device)
+        if len(device) > 5 and device[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            lines.append(merged(f"{device[0]}_{instance}", [net(node) for node in device[1:5]], device[5],
+                                fields, count))
+        elif len(device) > 3 and device[3] == "cap_cmim":
+            scale = count ** 0.5
+            width, length = (float(fields[key].rstrip("u")) * scale for key in ("w", "l"))
+            lines.append(f"{device[0]}_{instance} {net(device[1])} {net(device[2])} cap_cmim "
+                         f"w={width:.2f}u l={length:.2f}u")
+        else:
+            raise SystemExit(f"{block}.sp: cannot merge {device[0]}")
+    return lines
+
+
+def other_rows(count):
+    """One merged row standing for count others: their channels on a merged line.
+
+    Each of those rows misses by one bit, so its line settles at I R_stack
+    and its latch reads a miss. The merged channel switches its sources and
+    clocks its latch as the real ones do, so VBP, VBC and VREF take the
+    charge of all of them.
+    """
+    lines = compare_stacks("rest_m", "ml_rest", MATCHED, STATIC_COLUMNS * count)
+    lines += compare_stacks("rest_x", "ml_rest", MISMATCHED, count)
+    lines.append(wire("ml_rest", "ml_rest", count * COLUMNS * ML_WIRE_FF).replace(" vss ", " VSS "))
     channel_ports, channel_devices = subcircuit(HERE / "tcam_channel.sp")
-    loads = {}
+    outer = dict(CHANNEL_NETS, ml="ml_rest", flag="flag_rest", vdd="VPWR", vss="VSS")
     for instance in channel_devices:
         block = instance[-1]
-        block_ports, devices = subcircuit(HERE / f"{block}.sp")
-        connection = dict(zip(block_ports, instance[1:len(block_ports) + 1]))
-        for device in devices:
-            drain, gate, source, bulk, model = device[1:6]
-            if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                continue
-            net = connection.get(gate)
-            if net not in CHANNEL_NETS:
-                continue
-            fields = sizes(device)
-            width = float(fields["w"].rstrip("u"))
-            length = float(fields["l"].rstrip("u"))
-            fingers = int(fields.get("ng", 1))
-            key = (model, length)
-            entry = loads.setdefault(CHANNEL_NETS[net], {}).setdefault(key, [0.0, 0])
-            entry[0] += width
-            entry[1] += fingers
-    return {net: [(model, width, length, count) for (model, length), (width, count) in sorted(kinds.items())]
-            for net, kinds in sorted(loads.items())}
+        block_ports, _ = subcircuit(HERE / f"{block}.sp")
+        connection = [outer[net] for net in instance[1:len(block_ports) + 1]]
+        lines += merged_block(block, f"rest_{instance[0]}", connection, count)
+    return lines
 
 
 def slice_netlist():
@@ -274,14 +304,8 @@ def slice_netlist():
                      f"ps={2 * (width + 0.34 * OTHER_ROWS):.2f}u pd={2 * (width + 0.34 * OTHER_ROWS):.2f}u")
         lines.append(wire(f"{line}_{column}", f"{line}_{column}", ROWS * COLUMN_WIRE_FF).replace(" vss ", " VSS "))
 
-    lines += ["", "* other rows' channels: their gate load on the shared nets, as kit devices"]
-    for net, loads in channel_gate_loads().items():
-        for index, (model, width, length, count) in enumerate(loads):
-            rail = "VSS" if model.endswith("nmos") else "VPWR"
-            total, fingers = width * OTHER_ROWS, count * OTHER_ROWS
-            lines.append(f"xload_{net}_{index} {rail} {net} {rail} {rail} {model} w={total:.2f}u l={length:g}u "
-                         f"ng={fingers} as={total * 0.34:.3f}p ad={total * 0.34:.3f}p "
-                         f"ps={2 * (total + 0.34 * fingers):.2f}u pd={2 * (total + 0.34 * fingers):.2f}u")
+    lines += ["", f"* other rows: {OTHER_ROWS} channels merged into one, on their merged lines"]
+    lines += other_rows(OTHER_ROWS)
 
     lines += ["", "* bias and SE generator"]
     lines.append("xbias IBIAS vbp vbc VREF VPWR VSS tcam_bias")
