@@ -2,11 +2,12 @@
 # ----------------------------------------------------------------------------
 # power.py: average supply power at 200 MHz, random keys
 # ----------------------------------------------------------------------------
-"""Random ternary words are stored by .ic, then random keys are searched.
+"""Sixteen random ternary words are written, then random keys are searched.
 
-No word is written, so the valid bits stay clear and MATCH stays low: the
-capture flops' outputs do not toggle. Every analog path, the search lines,
-the sequencer's clocks and the flag capture run as in use.
+Power is averaged over the searches alone, every branch printed. The words
+go in through the write port: storage set by .ic made the whole macro's
+operating point fall back to gmin stepping, which had not finished after
+five CPU-minutes (against 75 s without).
 """
 
 import random
@@ -27,15 +28,17 @@ def main():
     code, _ = slice.trim_die(corner, corner.folder / "trim")
 
     chance = random.Random(SEED)
-    storage = {row: (chance.getrandbits(16), chance.getrandbits(16)) for row in range(pattern.WORDS)}
-    cycles = [pattern.Cycle("reset")] + [pattern.Cycle("search", key=chance.getrandbits(16))
-                                         for _ in range(SEARCHES)]
-    run = macro.MacroRun(cycles, PERIOD, corner.vdd, code, storage=storage)
+    words = [(chance.getrandbits(16), chance.getrandbits(16)) for _ in range(pattern.WORDS)]
+    cycles = [pattern.Cycle("reset")]
+    cycles += [pattern.Cycle("write", addr=addr, data=data, care=care) for addr, (data, care) in enumerate(words)]
+    first = len(cycles)
+    cycles += [pattern.Cycle("search", key=chance.getrandbits(16)) for _ in range(SEARCHES)]
+    run = macro.MacroRun(cycles, PERIOD, corner.vdd, code)
     deck, clock = run.deck(corner.header.read_text(), corner)
     waves = bench.run(deck, corner.folder / "power", "power")
 
     wrong = macro.wrong_flags(waves, clock, cycles, corner.vdd)
-    branches = macro.branch_power(waves, clock.rise(1), clock.rise(len(cycles) - 1), corner.vdd)
+    branches = macro.branch_power(waves, clock.rise(first), clock.rise(len(cycles) - 1), corner.vdd)
     for branch, watts in branches.items():
         bench.figure(f"{branch}_mw", watts * 1e3, 4)
     bench.figure("supply_mw", sum(branches.values()) * 1e3, 4)
