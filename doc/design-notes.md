@@ -41,3 +41,23 @@ Each entry is a design failure met while building the macro, with its cause and 
 **The slice's deadline is later than the macro's (open).** The tester's procedure run on the whole macro's pins at 1.08 V 85 C, typical process (`make trim-macro`), found no passing code, where the slice's trim of the same die found codes 0 to 11. On the macro the analog decisions were right at every code, and DONE latched 1.93 to 2.24 ns after CLK rise; but MATCH_RSV was captured as 1 only where DONE had latched by 2.01 ns (codes 9 and up), and ERR stayed 0 on the later ones. Cause: the slice takes a flag as captured if it is high 0.1 ns before CLK fall, while in the sequencer DONE passes an AND3 (with RST_N and the searching flop) that drives the 17 AND3 gates in front of the MATCH flops, about 0.4 ns at 1.08 V; ERR's path from DONE is shorter, so a late DONE gives MATCH = 0 with ERR = 0, which is a wrong flag the tester cannot tell from a miss. The miss step fails from code 8 up, so the macro's window is empty. Fix: FLAG and DONE are captured in flops at CLK fall through one gate each, and DONE is applied to MATCH after the flops (the sequencer's RTL and gate-level benches pass), and the slice and the macro bench read a flag as captured only if it is high 0.4 ns before CLK fall (next entry). The whole-macro trim has not been run again since.
 
 **The search does not close at ss 1.08 V 85 C (open).** With the capture mended in the sequencer, the slice's deadline should be the capture path's: from the kit's slow Liberty (1.08 V, 125 C), a flag needs its AND3 and the flop's setup, 0.34 ns before CLK fall, and DONE 0.41 ns. A trial of the trim sweep at ss 1.08 V 85 C with that deadline (0.4 ns) and VREF raised to 0.40 V (outside the committed design, to move the miss step's edge up) found no passing code: the miss step passed up to code 11, but DONE latched 2.32 to 2.53 ns after CLK rise at every code, against a deadline of 2.13 ns, with the matched lines already 0.3 to 0.6 V above VREF when the latches decided. At ss the replica line crosses the threshold about 1.2 ns after CLK rise, and the detector adds 0.73 ns (segen block bench). The detector must answer within about 0.2 ns at ss; the budget of the plan (dSE about 120 mV, a fast comparator at the crossing) is the way back.
+
+## 5. Simulation cost
+
+**Trim slice mostly static cells.** The slice cost 9 ms per Newton iteration and about 700 iterations per search, so the tester's 32-search sweep took 4 CPU-minutes and ran about 35 times in one sign-off. Of its 1,024 cell transistors only column 0's ever switch, because only that column's key changes. Fix: whole cells in column 0, and the fifteen matched columns of each row as two merged compare branches (the search and storage devices of a matched column are one on and one off in either branch, whatever the key). The slice now runs at 3.0 ms per iteration with the same iteration count. On a trim sweep at 1.08 V 85 C, typical process, its match lines cross VREF within 27 ps of the full slice and its latches decide within 50 ps.
+
+**Merged devices with fingers lose line capacitance.** The first merged branches were written with ng=15. The kit's model then gave a match line 16% less capacitance than fifteen separate devices (the line reached 0.4 V on 10 uA in 1.74 ns against 2.07 ns), and the slice's lines crossed VREF 70 ps early. Fix: one finger of the summed width, within 0.5% of the separate devices.
+
+**The other rows' channels as gate loads only.** The slice hung the fourteen other rows' gates on VBP, VBC, SRCON and VREF as static kit devices, so VBP took about 4/18 of the macro's step on each search (3.7 mV in the slice's sweep, 21 to 22 mV in the macro). Fix: every device of tcam_src and tcam_sa scaled by fourteen into one merged channel on a merged line that misses by one bit, so the other rows' sources switch and their latches kick VREF as in the macro.
+
+**Trip points by staircase.** A 19-level staircase took 19 searches per run. Fix: a bisection of each forced line held on a bench capacitor and moved in the precharge after each search by a current that reads the row's flag, all in one transient: seven searches cover VREF +-79 mV to 1.25 mV.
+
+**Simulator options that were tried and not kept.** Each was measured on the slice's first six searches at 1.08 V 85 C against gear with reltol 1e-3. chgtol 1e-13 cut the iterations by 30% and moved latch decisions by 100 ps; trtol 14 cut them by 20% and moved decisions by up to 114 ps; vntol 1e-4 with abstol 1e-9 saved 7% and moved decisions by 50 ps; bypass and rshunt changed nothing. KLU gave the same waveforms about 5% faster on the slice, and on the whole macro its operating point fails with a singular matrix at a latch's dn node, so the default solver stays.
+
+**Storage by .ic on the whole macro.** With 1,024 or 512 .ic conditions the macro's operating point failed its direct Newton solve and fell back to gmin stepping, which had not finished after five CPU-minutes (75 s without them). A start with uic instead left each MIM capacitor's inner node (behind its series resistor) at 0 V, which threw VBP to 0.12 V or 1.17 V. Fix: the power bench writes its random words through the write port.
+
+**A rerun after a stopped time step.** A run that ngspice stopped with 'timestep too small' was run again with a shorter largest step, then at reltol 1e-4, and its log reworded ngspice's message. Fix: no rerun. A run that ngspice stops fails its bench with ngspice's own lines.
+
+## 6. Capture
+
+**The capture's setup on the critical path.** FLAG passed an AND with the valid bit and the reset mux, and DONE an AND with the search flop, before their flops: 0.34 and 0.41 ns before CLK fall in the kit's slow Liberty, out of a 2.5 ns evaluation. Fix: FLAG and DONE go straight into their flops (setup 0.19 ns), the command flops and valid bits are captured at the same edge, and the gating follows the flops. The valid bits move to CLK fall so that MATCH holds for a whole cycle.
