@@ -46,7 +46,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Trim slice mostly static cells.** The slice cost 9 ms per Newton iteration and about 700 iterations per search, so the tester's 32-search sweep took 4 CPU-minutes and ran about 35 times in one sign-off. Of its 1,024 cell transistors only column 0's ever switch, because only that column's key changes. Fix: whole cells in column 0, and the fifteen matched columns of each row as two merged compare branches (the search and storage devices of a matched column are one on and one off in either branch, whatever the key). The slice now runs at 3.0 ms per iteration with the same iteration count. On a trim sweep at 1.08 V 85 C, typical process, its match lines cross VREF within 27 ps of the full slice and its latches decide within 50 ps.
 
-**Merged devices with fingers lose line capacitance.** The first merged branches were written with ng=15. The kit's model then gave a match line 16% less capacitance than fifteen separate devices (the line reached 0.4 V on 10 uA in 1.74 ns against 2.07 ns), and the slice's lines crossed VREF 70 ps early. Fix: one finger of the summed width, within 0.5% of the separate devices.
+**Merged devices with fingers lose capacitance.** The first merged branches were written with ng=15. The kit's model then gave the match line 16% less capacitance than fifteen separate devices (the line reached 0.4 V on 10 uA in 1.74 ns against 2.07 ns), and the slice's lines crossed VREF 70 ps early. A device of ng fingers draws exactly the current of ng separate devices, but its gate capacitance is 25% lower (fifteen 0.6 um gates charged to 0.6 V by 10 uA in 0.78 ns, one 9 um device of 15 fingers in 0.58 ns); one finger of the summed width has the separate devices' capacitance within 0.5% and a current 27% higher (NMOS) or 11% lower (PMOS). Fix: the slice's merged stand-ins are single fingers, since they stand in for charge, not current. The source's unit groups keep one finger per unit, since the trim law is a current; their gate charge on VBP is then taken from the model as it is.
 
 **The other rows' channels as gate loads only.** The slice hung the fourteen other rows' gates on VBP, VBC, SRCON and VREF as static kit devices, so VBP took about 4/18 of the macro's step on each search (3.7 mV in the slice's sweep, 21 to 22 mV in the macro). Fix: every device of tcam_src and tcam_sa scaled by fourteen into one merged channel on a merged line that misses by one bit, so the other rows' sources switch and their latches kick VREF as in the macro.
 
