@@ -26,17 +26,18 @@ xmfn ibias vdd vbp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u 
 
 * cascode bias: copy 4 uA, sink it through a high-threshold diode
 * vbc sits a narrow diode's source-gate below vdd, so the cascodes hold
-* the unit mirrors' drains 0.2 V or more below vdd at 1.08 V cold.
+* the unit mirrors' drains about 0.19 V below vdd at 1.08 V cold, after the
+* source's enable has taken its drop.
 xmk0 dk0 vbp vdd   vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as a source unit
 xmk1 dk0 vbp vdd   vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as xmk0: 4 uA in all
 xnk  dk0 dk0 vss   vss sg13_lv_nmos w=1u   l=1u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ diode, long for matching with xnc
 xnc  vbc dk0 vss   vss sg13_lv_nmos w=1u   l=1u    as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ 4 uA sink
-xmd  vbc vbc vdd   vdd sg13_lv_pmos w=0.3u l=1.5u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode: high source-gate
+xmd  vbc vbc vdd   vdd sg13_lv_pmos w=0.3u l=1.9u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode: high source-gate; long for the enable's drop
 
 * decoupling
 * vbp and vbc reference vdd, vref references ground like the lines it is
 * compared with.
-xcbp vbp  vdd cap_cmim w=52u l=52u $ 4.1 pF: 130 fC of unit charge per search
+xcbp vbp  vdd cap_cmim w=72u l=72u $ 7.8 pF: the sources' compensation residue within 3 mV
 xcbc vbc  vdd cap_cmim w=30u l=30u $ 1.4 pF
 xcrf vref vss cap_cmim w=52u l=52u $ 4.1 pF
 

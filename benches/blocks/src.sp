@@ -28,6 +28,7 @@ xsrc ml vbp vbc vdd 0 t0 t1 t2 t3 vdd 0 tcam_src
 
 .control
 set noaskquit
+set num_threads=1
 * current at 0.2 V and 0.5 V on the line, every code
 let k = 0
 let i02 = vector(16)
@@ -47,6 +48,7 @@ while k < 16
     meas dc vbp_v find v(vbp) at=0.3
     meas dc vbc_v find v(vbc) at=0.3
     meas dc va_v find v(xsrc.sa) at=0.3
+    meas dc vc_v find v(xsrc.sc) at=0.3
   end
   let k = k + 1
 end
@@ -62,11 +64,18 @@ while k < 16
   end
   let k = k + 1
 end
+let k = 0
+while k < 16
+  let ik_ua = i02[k]*1e6
+  echo "i_ua_code$&k = $&ik_ua"
+  let k = k + 1
+end
 let iu_ua = iu*1e6
 let i0_ua = i02[0]*1e6
 let i15_ua = i02[15]*1e6
 let droop_pct = 100*(1 - i05[15]/i02[15])
 let va_margin = v(vdd)[0] - va_v
+let enable_mv = 1000*(va_v - vc_v)
 echo "unit_ua = $&iu_ua"
 echo "base_units = $&nbase"
 echo "code0_ua = $&i0_ua"
@@ -75,6 +84,7 @@ echo "dnl_worst_lsb = $&worst"
 echo "droop_05v_pct = $&droop_pct"
 echo "compliance_v = $&vcomp"
 echo "mirror_vds_v = $&va_margin"
+echo "enable_drop_mv = $&enable_mv"
 echo "vbp = $&vbp_v"
 echo "vbc = $&vbc_v"
 .endc
