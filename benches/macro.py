@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tcam import bench, macro, pattern, slice, trim  # noqa: E402
+from tcam import waveform as wf  # noqa: E402
 
 
 def main():
@@ -34,6 +35,11 @@ def main():
     delays = macro.search_delays(waves, clock, cycles, corner.vdd, period)
     worst = max(delays, key=lambda entry: entry[2])
     bench.log(f"slowest latched decision: cycle {worst[0]}, row {worst[1]}, {worst[2] * 1e9:.3f} ns")
+
+    windows = macro.decision_windows(clock, delays)
+    for node in ("vref", "xdut.vbp"):
+        excursion = wf.excursion(waves["time"], waves[f"v({node})"], windows)
+        bench.figure(f"{node.split('.')[-1]}_excursion_mv", excursion * 1e3, 4)
 
     bench.figure("wrong_flags", len(wrong))
     bench.figure("search_delay_ns", worst[2] * 1e9, 4)

@@ -90,7 +90,8 @@ class MacroRun:
         for row, (data, care) in (self.storage or {}).items():
             body += storage_ic(f"xdut.xarr.xc{row}", data, care)
         body = [line.replace("{vdd}", f"{self.vdd:g}") for line in body]
-        saves = ["v(clk)", "v(vref)"] + [f"v({name})" for name in outputs] + [f"i(vm_{b})" for b in BRANCHES]
+        saves = (["v(clk)", "v(vref)", "v(xdut.vbp)"] + [f"v({name})" for name in outputs]
+                 + [f"i(vm_{b})" for b in BRANCHES])
         for row in range(ROWS):
             saves += [f"v(xdut.flag_{row})"] + search.side_probes(f"xdut.xch{row}")
         includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
@@ -139,6 +140,14 @@ def search_delays(waves, clock, cycles, vdd, period):
                                               clock.rise(index) - period / 4, period)
             delays.append((index, row, decided.delay))
     return delays
+
+
+def decision_windows(clock, delays):
+    """(CLK rise, slowest latched decision) of each search, from search_delays()."""
+    slowest = {}
+    for index, _, delay in delays:
+        slowest[index] = max(slowest.get(index, 0.0), delay)
+    return [(clock.rise(index), clock.rise(index) + delay) for index, delay in sorted(slowest.items())]
 
 
 def branch_power(waves, start, stop, vdd):

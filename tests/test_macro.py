@@ -86,3 +86,11 @@ def test_wrong_flags_with_a_missing_output_fails():
     del waves["v(err)"]
     with pytest.raises(KeyError):
         macro.wrong_flags(waves, clock, cycles, VDD)
+
+
+def test_decision_windows_take_each_search_to_its_slowest_word():
+    clock = bench.Clock(5e-9, start=4e-9)
+    for delays in ([(2, 0, 1.2e-9), (2, 17, 1.6e-9), (3, 5, 1.9e-9)],
+                   [(3, 5, 1.9e-9), (2, 17, 1.6e-9), (2, 0, 1.2e-9)]):
+        windows = macro.decision_windows(clock, delays)
+        assert windows == [pytest.approx((14e-9, 15.6e-9)), pytest.approx((19e-9, 20.9e-9))]
