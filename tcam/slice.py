@@ -211,6 +211,7 @@ def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF):
 # the first cut spread over -45 to +15 mV.
 BISECTION_STEPS = [0.040 / 2 ** step for step in range(6)]
 BISECTION_CAP = 1e-12
+BISECTION_READ = 0.3e-9  # after CLK fall, where each step begins
 OBSERVED = ("a", "b", "r")
 
 
@@ -224,7 +225,7 @@ def bisection(clock, count, start, vdd, rows):
     """
     points = [(0.0, 0.0)]
     for index in range(1, min(count, len(BISECTION_STEPS) + 1)):
-        begin, end = clock.fall(index) + 0.3e-9, clock.rise(index + 1) - 0.6e-9
+        begin, end = clock.fall(index) + BISECTION_READ, clock.rise(index + 1) - 0.6e-9
         height = BISECTION_STEPS[index - 1] / (end - begin - bench.EDGE)
         points += [(begin, 0.0), (begin + bench.EDGE, height), (end - bench.EDGE, height), (end, 0.0)]
     lines = ["v_step step 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")",
@@ -237,6 +238,16 @@ def bisection(clock, count, start, vdd, rows):
                   f"e_force_{name} force_{name} 0 level_{name} 0 1",
                   f"r_force_{name} force_{name} xslice.ml_{row} 1"]
     return lines
+
+
+def bisection_read(waves, clock, index, name, vdd):
+    """The decision a bisection step takes: the row's flag as the step's current reads it.
+
+    A decision near the trip point can come after the capture's deadline;
+    the trip point is where the latch's decision changes sign, whenever it
+    lands before the precharge, so the flag is read where the step begins.
+    """
+    return wf.value_at(waves["time"], waves[f"v({FLAG_PIN[name]})"], clock.fall(index) + BISECTION_READ) > vdd / 2
 
 
 def trip_points(corner, folder, code, vdd, temp, vref=VREF):
@@ -252,11 +263,11 @@ def trip_points(corner, folder, code, vdd, temp, vref=VREF):
     deck, clock = slice_deck(header, corner, searches, vdd, OBSERVED)
     deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
     waves = bench.run(deck, folder, "trip")
-    results = read_searches(waves, clock, searches, vdd)
+    time = waves["time"]
     trips = {}
     for name in OBSERVED:
-        levels = [(wf.value_at(waves["time"], waves[f"v(level_{name})"], clock.rise(index)), rows[name][0].match)
-                  for index, (item, rows) in enumerate(results, start=1)]
+        levels = [(wf.value_at(time, waves[f"v(level_{name})"], clock.rise(index)), bisection_read(waves, clock, index, name, vdd))
+                  for index in range(1, len(searches) + 1)]
         bench.log(f"trip search, row {name}: " + ", ".join(f"{level * 1e3:.2f} mV {'match' if match else 'miss'}"
                                                             for level, match in levels))
         trips[name] = trip_from_levels(levels)

@@ -164,3 +164,13 @@ def test_corner_searches_of_a_sample_and_of_a_plain_run():
     # the tester's code and the mid code are judged after the sweep, lower code first
     assert [(s.code, s.purpose) for s in plain[len(sweep):]] == [(5, "match"), (5, "miss"), (8, "match"), (8, "miss")]
     assert len(slice.corner_searches(trim.MID_CODE, VREF, sample=False)) == len(sweep) + 2
+
+
+def test_bisection_reads_a_late_decision_as_the_step_does():
+    clock = bench.Clock(slice.PERIOD, start=slice.SETTLE)
+    time = np.linspace(0, 20e-9, 20001)
+    late = np.where(time > clock.fall(1) - 0.1e-9, 1.2, 0.0)          # after the capture's deadline
+    after = np.where(time > clock.fall(1) + 0.5e-9, 1.2, 0.0)         # after the step has begun
+    waves = {"time": time, "v(flag_a)": late, "v(flag_b)": after}
+    assert slice.bisection_read(waves, clock, 1, "a", 1.2)
+    assert not slice.bisection_read(waves, clock, 1, "b", 1.2)
