@@ -73,3 +73,20 @@ def test_replica_row_is_tied_dont_care():
     replica = [line for line in text.splitlines() if line.startswith("xc17_")]
     assert len(replica) == 16
     assert all(line.split()[1:6] == ["vss", "vcell", "vss", "vcell", "vcell"] for line in replica)
+
+
+def test_the_auto_zero_bench_copies_the_detector_first_stage():
+    """benches/blocks/segen_az.sp breaks the loop on a copy of tcam_segen's first stage."""
+    def devices(path):
+        found = {}
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if words and words[0].lower().startswith("x"):
+                model = next(word for word in words if word.startswith(("sg13_", "cap_")))
+                found[words[0]] = (model, sorted(word for word in words if word.startswith(("w=", "l="))))
+        return found
+
+    block = devices(ROOT / "circuit" / "tcam_segen.sp")
+    copy = devices(ROOT / "benches" / "blocks" / "segen_az.sp")
+    for name in ("xpr", "xcc", "xck", "xaz", "xa1p", "xa1n", "xa2p", "xa2n"):
+        assert copy[name] == block[name], name
