@@ -2,7 +2,82 @@
 tcam16x16 design review record
 ==============================
 
-1. Second review of the plan
+1. Review of the plan
+=====================
+
+Findings R1 to R12 were made on the plan before any circuit existed, by working concrete cases through it. Each row gives the failing case, its severity, the fix taken and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A window whose top edge is the latch trip point, with code 8 tripping at 300 mV, centres on code 4 and leaves the one-mismatch line 65 mV below VREF.
+     - margin lost at the picked code
+     - The tester's miss search runs at VREF - 200 mV, so the window ends at the margin's edge.
+     - tests/test_trim.py (window picking); trim.window_codes and trim.margin_mv at every corner.
+   * - R2
+     - ss at 1.08 V and 85 C, the narrowest window and smallest margin, was not a corner.
+     - rows never run at the worst case
+     - Five corners: typical, ss hot, ss cold, ff hot, sf cold; the crossings run outside CI.
+     - Every row at the five locked corners; benches/blocks/crossings for fs, ff at 1.08 V, ff cold and the passives' own corners.
+   * - R3
+     - A die trimmed at each corner's own supply and temperature passes, where one trimmed once at 1.20 V fails at 1.08 V 85 C.
+     - trim that no tester makes
+     - Every bench trims the same die at 1.08 V 85 C (same seed and netlist) and judges at the corner with that code.
+     - macro, trim and power print the code and the condition it was picked at.
+   * - R4
+     - After reset, MATCH shows the latches' power-up state, and a missed deadline repeats the last flags with no ERR.
+     - stale flags
+     - SR flags cleared at SEN; MATCH captured at CLK fall only after a search and only with DONE, else ERR.
+     - The sequencer's Icarus bench (reset then writes, rewrite, refused command, missed DONE, a cycle with no search); the macro bench reads MATCH, MATCH_RSV and ERR after every cycle.
+   * - R5
+     - The slice lacked the macro's loads, so its SE came 30 to 80 ps early and its code sat at the macro's timing edge.
+     - code that fails on the macro
+     - The slice carries the other rows as kit devices (now one merged channel that switches like the real ones) and the sequencer's own output cells; its trim is compared once with the whole macro's.
+     - make trim-macro (recorded, datasheet section 5).
+   * - R6
+     - The sequencer's 0.2 ns budget was below a flop's own clock-to-output (0.39 ns slow).
+     - search delay over budget
+     - Key latches open while CLK is low, clock-gate enables decoded from the pins, a buffered SEN gate.
+     - macro.search_delay_ns at every corner.
+   * - R7
+     - SEN and a registered key launched from one edge: a word that matches only the new key reaches the latch late.
+     - wrong flag on adjacent searches
+     - Keys settle during precharge through transparent latches.
+     - The macro pattern's comb keys, each changing several columns from the last search, at every corner.
+   * - R8
+     - 1.8 mW against 1.5 mW from 91 flops clocked every cycle and return-to-zero search lines.
+     - power over limit
+     - Clock-gated write registers, one word-line gate, non-return-to-zero search lines.
+     - power.supply_mw with each branch.
+   * - R9
+     - 18 latches kick VREF together, about 0.2 V within a decision.
+     - wrong flags on an all-match search
+     - On-chip decoupling of VREF, VBP and VBC.
+     - trim.vref_excursion_mv (the project's row vref_excursion, at most 15 mV) and macro.vref_excursion_mv.
+   * - R10
+     - Sources switched off on the latch clock edge put 40 to 50 mV of switch charge on a one-mismatch line.
+     - margin lost in the decision
+     - Sources turn off after DONE, behind the cascode.
+     - trim.margin_mv, measured through the sense window.
+   * - R11
+     - The replica, lighter than a word, fires SE while an all-care word is still below VREF.
+     - false misses
+     - The search device sits at the match line, so every word's load is the same.
+     - ml_load block bench; trim.matched_margin_mv.
+   * - R12
+     - CI's estimate was 340 to 690 CPU-minutes against 200.
+     - CI cannot finish
+     - See R20.
+     - CI's printed CPU-minutes; README, section 2.
+
+2. Second review of the plan
 ============================
 
 The cases below were found by reading the plan and the specification, before the circuits existed. Each held for the plan as written. The table gives the failing case, its severity, the fix taken and the test or run that now covers it.
@@ -31,3 +106,63 @@ The cases below were found by reading the plan and the specification, before the
      - wrong flags on a die
      - In every mismatch sample the trim bench searches, at the tester's code, a key that two user words and the reserved word match and a key that they miss by one bit, and counts wrong flags. It reports the smallest matched line at the decision less its latch's trip point.
      - trim.wrong_flags_at_code (the project's row matched_words_under_mismatch, at most 0, 4 samples at every corner); trim.matched_margin_mv.
+
+3. Review of the first cut
+==========================
+
+Findings R13 to R21 were made on the first cut's circuits, benches and CI records. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The replica detector answered 0.73 ns (ss 85 C) to 0.83 ns (ss -40 C) after the crossing, so no trim code passed at ss.
+     - search does not close at ss
+     - An auto-zeroed detector (0.40 ns at ss 85 C, 0.35 ns at ss -40 C in the segen block bench), FLAG and DONE straight into their capture flops (setup 0.19 ns instead of 0.34 to 0.41 ns). The 0.25 ns target is not met.
+     - segen block bench at the five corners; macro.search_delay_ns and macro.wrong_flags at every corner; open rows on signoff/pending.
+   * - R14
+     - The 0.7 mirror fired the detector at a fraction of its threshold; at ff 1.32 V 85 C no code passed at the corner.
+     - false misses at ff
+     - 1:1 gain stages zeroed at their own diode point; dSE = VDD Ck/Cc, 56 to 64 mV.
+     - segen block bench: se_after_vref_ps positive for codes 0 and 15 at VREF 0.35 V and 0.15 V, five corners, four mismatch seeds at ss 85 C and ff 1.32 V 85 C; trim.window_codes at ff.
+   * - R15
+     - VBP dipped 21 to 22 mV a search in the macro against 3.7 mV in the slice, so the slice trimmed a die whose sources run hotter.
+     - slice and macro codes differ
+     - Charge compensation on srcon and 7.8 pF of decoupling in the source and bias; the slice's other rows are one merged channel that switches like the real ones.
+     - vbp block bench (unit current within 4.5% through the sense window, five corners); trim.vbp_excursion_mv and macro.vbp_excursion_mv.
+   * - R16
+     - No row looked at the cold timing edge of the code picked at 85 C.
+     - failures at ss -40 C unseen
+     - The trim bench judges at ss 1.08 V -40 C with the code picked at 85 C, and the macro runs there.
+     - trim.window_codes and macro.search_delay_ns at ss 1.08 V -40 C.
+   * - R17
+     - 1.727 mW at typical: sense channels 1.034 mW.
+     - power over limit
+     - Static trim switches with one enable a channel; sources no longer run hot.
+     - power.supply_mw with each branch.
+   * - R18
+     - The latch is a double-tail latch where the specification names a StrongARM.
+     - deviation from the specification
+     - A PMOS-input StrongARM was run in the sa block bench: 510 to 521 ps to the flag at ss 1.08 V -40 C against 358 ps for the double-tail, so the double-tail ships and the deviation is listed.
+     - benches/blocks/strongarm.sp; signoff/pending, key strongarm_latch.
+   * - R19
+     - Trip points of one row spread 60 mV over four samples in the slice against 1 to 11 mV in the block bench.
+     - margin misread
+     - The latch's offset sigma is 10.5 mV over twelve latches (ss 85 C), 6.1 mV of it from the input pair; the trip point also moved 6 to 17 mV with the last decision, through an SR node that floats while the flag is cleared. Trip points are now read from the latch's decision whenever it lands, as the bisection reads them.
+     - sa block bench (offset sigma, hysteresis); trim.margin_mv.
+   * - R20
+     - The first cut spent about 570 CPU-minutes in CI.
+     - CI cannot finish on 2 cores
+     - Slice of mostly merged static cells, trip points by bisection in one transient, a shorter macro pattern, fewer source devices, every run recorded with its CPU time.
+     - CI prints its CPU-minutes per bench and its wall time; README, section 2.
+   * - R21
+     - A run stopped by 'timestep too small' was run again with other options and its message reworded.
+     - failed runs passed as good
+     - No rerun: a run that ngspice stops fails its bench with ngspice's own lines.
+     - tests/test_bench.py (a stopped run fails once, with the message); CI logs.
