@@ -148,7 +148,10 @@ class Deck:
     includes: list = field(default_factory=list)
     body: list = field(default_factory=list)
     stop: float = 0.0
-    step: float = 200e-12
+    # The largest step. At 200 ps the slice at ff 1.32 V 85 C and sf 1.08 V
+    # -40 C stepped over the replica detector's approach to its threshold
+    # and stopped with 'timestep too small' as it fired; 50 ps ran through.
+    step: float = 50e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
     options: str = "method=gear reltol=1e-3"
