@@ -17,6 +17,7 @@ from tcam import bench, macro, pattern, slice, trim  # noqa: E402
 from tcam import waveform as wf  # noqa: E402
 
 PERIOD = 5e-9
+RECORD_MINUTES = 90      # a recorded run outside CI, thirty-four cycles of the whole macro
 
 
 def main():
@@ -33,7 +34,7 @@ def main():
     header = corner.header_at(trim.TRIM_VDD, trim.TRIM_TEMP)
     run = macro.MacroRun(cycles, PERIOD, trim.TRIM_VDD, 0, codes=codes, vrefs=vrefs)
     deck, clock = run.deck(header, corner)
-    waves = bench.run(deck, corner.folder / "macro", "macro")
+    waves = bench.run(deck, corner.folder / "macro", "macro", timeout_s=RECORD_MINUTES * 60)
 
     results = []
     for code in range(trim.CODES):
@@ -45,8 +46,8 @@ def main():
             read.append((match, error))
         (match_hit, match_error), (miss_hit, miss_error) = read
         results.append(trim.CodeResult(code, match_hit and not match_error, not miss_hit and not miss_error))
-    code, window = trim.pick_code(results)
     bench.log("macro passes: " + "".join("1" if r.passed else "0" for r in results))
+    code, window = trim.pick_code(results)
     bench.figure("macro_code", code)
     bench.figure("macro_window_low", window.low)
     bench.figure("macro_window_high", window.high)
