@@ -99,8 +99,8 @@ The cases below were found by reading the plan and the specification, before the
    * - 2
      - The margin is taken against VREF, not against the latch's trip point. A user row whose latch trips at VREF - 25 mV with its one-mismatch line peaking at VREF - 165 mV reports 165 mV and passes, while its true margin is 140 mV.
      - margin row passes a failing die
-     - In every run of the trim bench, each observed row's latch trip point is found on the same die at the corner: its match line is forced in 5 mV steps around VREF, and the highest level read as a miss is taken. The one-mismatch margin is that trip point less the line's peak through the sense window.
-     - trim.margin_mv (row mismatch_margin, 4 samples at every corner); tests/test_slice.py with a trip point 25 mV below VREF.
+     - In every run of the trim bench, each observed row's latch trip point is found on the same die at the corner: its match line is forced by a seven-step bisection about VREF (to 1.25 mV), and the highest level read as a miss is taken. The one-mismatch margin is that trip point less the line's peak through the sense window.
+     - trim.margin_mv (row mismatch_margin, 4 samples at every corner); tests/test_slice.py with a trip point 25 mV below VREF and one above it.
    * - 3
      - No run searches matching user words under mismatch. With dSE reduced to 30 mV at the latch, a user row with a weak source or an offset latch gives a false miss, while the reserved word still trims.
      - wrong flags on a die
