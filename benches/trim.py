@@ -41,6 +41,11 @@ def main():
     bench.figure("matched_margin_mv", matched * 1e3, 4)
     bench.figure("matched_minus_vref_mv", matched_vref * 1e3, 4)
     bench.figure("wrong_flags_at_code", wrong)
+    slack = slice.timing_slack(results, code)
+    if slack is None:
+        bench.log(f"a latch never decided at code {code}: no timing slack to print")
+    else:
+        bench.figure("timing_slack_ns", slack * 1e9, 4)
     windows = slice.decision_windows(results, clock)
     bench.figure("vref_excursion_mv", wf.excursion(waves["time"], waves["v(vref)"], windows) * 1e3, 4)
     bench.figure("vbp_excursion_mv", wf.excursion(waves["time"], waves["v(xslice.vbp)"], windows) * 1e3, 4)

@@ -299,6 +299,24 @@ def decision_windows(results, clock):
     return windows
 
 
+def timing_slack(results, code):
+    """Smallest time from a decision to the capture's deadline at one code, over
+    every row and DONE in the matching and one-mismatch searches; a latch
+    that never decided counts as the whole deadline missed (None)."""
+    slack = None
+    for item, rows in results:
+        if item.code != code or item.purpose not in ("match", "miss"):
+            continue
+        for decision, _ in rows.values():
+            if decision.latched_at is None:
+                return None
+            left = decision.deadline - decision.latched_at
+            slack = left if slack is None else min(slack, left)
+    if slack is None:
+        raise wf.MeasurementError(f"no matching and one-mismatch search at code {code}")
+    return slack
+
+
 def judge(results, trips, code):
     """Worst one-mismatch margin, smallest matched margin and wrong flags at one code.
 

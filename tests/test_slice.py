@@ -174,3 +174,16 @@ def test_bisection_reads_a_late_decision_as_the_step_does():
     waves = {"time": time, "v(flag_a)": late, "v(flag_b)": after}
     assert slice.bisection_read(waves, clock, 1, "a", 1.2)
     assert not slice.bisection_read(waves, clock, 1, "b", 1.2)
+
+
+@pytest.mark.parametrize("late", [2.05e-9, 1.95e-9])
+def test_timing_slack_takes_the_latest_decision_in_either_order(late):
+    deadline = 2.3e-9
+    early, later = search.Decision(True, 1e-9, 1.5e-9, 1.5e-9, deadline), search.Decision(True, 1e-9, late, late, deadline)
+    for rows in ({"a": (early, 0.5), "r": (later, 0.5)}, {"a": (later, 0.5), "r": (early, 0.5)}):
+        results = [(slice.Search(3, 0, VREF, "match"), rows), (slice.Search(3, 1, VREF, "miss"), {"a": (early, 0.1)})]
+        assert slice.timing_slack(results, 3) == pytest.approx(deadline - late)
+    undecided = search.Decision(False, None, None, None, deadline)
+    assert slice.timing_slack([(slice.Search(3, 0, VREF, "match"), {"a": (undecided, 0.2)})], 3) is None
+    with pytest.raises(wf.MeasurementError):
+        slice.timing_slack(results, 4)
