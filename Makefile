@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists sim trim-macro test unit signoff clean
 
-all: netlists seq
+all: netlists seq layout
 
 include synth/seq.mk
+include layout/layout.mk
 
 # generated netlists
 netlists: circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp
@@ -26,7 +27,7 @@ trim-macro: all
 	signoff sim signoff/tcam16x16.toml trim_macro --corner typ_1p20V_25C
 
 # unit tests, build from source, then sign-off of every configuration
-test: all unit seq-test signoff
+test: all unit seq-test layout-rules signoff
 
 unit: all
 	$(PYTHON) -m pytest -q tests
