@@ -18,7 +18,7 @@ from .pattern import RESERVED, WIDTH, WORDS, expected_flags
 
 ROWS = 18
 REPLICA = 17
-VREF = 0.35
+VREF = 0.40
 SETTLE = 4e-9            # from the operating point to the first edge
 OUTPUT_LOAD = "10f"
 BRANCHES = ["seq", "drv", "ch", "ref", "arr"]

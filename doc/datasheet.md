@@ -18,7 +18,7 @@ The macro's pins are listed in the table below.
 | KEY[15:0] | in | search key, held in latches transparent while CLK is low |
 | TRIM[3:0] | in | static trim code, one for the whole macro |
 | IBIAS | in | bias current, 10 uA sunk from the pin |
-| VREF | in | latch reference, 0.35 V, decoupled on chip |
+| VREF | in | latch reference, 0.40 V, decoupled on chip |
 | MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search |
 | ERR | out | this cycle's command was refused, or its sense enable never fired |
 | VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
