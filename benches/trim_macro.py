@@ -40,7 +40,7 @@ def main():
     for code in range(trim.CODES):
         read = []
         for index in (2 + 2 * code, 3 + 2 * code):
-            at = clock.fall(index) + 1.0e-9
+            at = clock.fall(index) + macro.OUTPUT_VALID
             match = wf.value_at(waves["time"], waves["v(match_rsv)"], at) > trim.TRIM_VDD / 2
             error = wf.value_at(waves["time"], waves["v(err)"], at) > trim.TRIM_VDD / 2
             read.append((match, error))

@@ -114,10 +114,14 @@ module tcam_seq (
     reset_q    <= resetting;
   end
 
-  logic found;
-  assign found     = searched_q & done_q & ~reset_q;
-  assign MATCH     = flag_q[15:0] & valid[15:0] & {16{found}};
-  assign MATCH_RSV = flag_q[16] & valid[16] & found;
+  // The gate that forms found cannot drive seventeen MATCH gates: at ss
+  // 1.08 V 85 C on transistors MATCH rose 1.8 ns after CLK fall. A kit
+  // buffer drives them.
+  logic found, found_buffered;
+  assign found = searched_q & done_q & ~reset_q;
+  sg13g2_buf_8 found_buffer (.X(found_buffered), .A(found));
+  assign MATCH     = flag_q[15:0] & valid[15:0] & {16{found_buffered}};
+  assign MATCH_RSV = flag_q[16] & valid[16] & found_buffered;
   assign ERR       = ~reset_q & (refused_q | (searched_q & ~done_q));
 
 endmodule

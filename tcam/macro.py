@@ -21,6 +21,10 @@ REPLICA = 17
 VREF = 0.40
 SETTLE = 4e-9            # from the operating point to the first edge
 OUTPUT_LOAD = "10f"
+# MATCH, MATCH_RSV and ERR are read this long after CLK fall, before the next
+# CLK rise: from the capture flops through the gating they took 1.23 ns at
+# ss 1.08 V 85 C (seq_smoke block bench).
+OUTPUT_VALID = 2.0e-9
 BRANCHES = ["seq", "drv", "ch", "ref", "arr"]
 
 
@@ -117,7 +121,7 @@ def wrong_flags(waves, clock, cycles, vdd):
     time = waves["time"]
     wrong = []
     for index, (expected, error) in enumerate(expected_flags(cycles)):
-        at = clock.fall(index) + 1.0e-9
+        at = clock.fall(index) + OUTPUT_VALID
         outputs = [f"v(match_{i})" for i in range(WORDS)] + ["v(match_rsv)"]
         got = [int(wf.value_at(time, waves[name], at) > vdd / 2) for name in outputs]
         got_error = int(wf.value_at(time, waves["v(err)"], at) > vdd / 2)

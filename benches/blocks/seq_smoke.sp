@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Cycle 1 searches under reset, cycle 2 writes word 0, cycle 3 searches with
 * FLAG_0 and DONE high, cycle 4 idles. Expected: SEN on cycles 1 and 3 only,
-* WCLK and SEL_0 on cycle 2, MATCH_0 high and ERR low after the third fall.
+* WCLK and SEL_0 on cycle 2, MATCH_0 high and ERR low 2 ns after the third
+* fall, MATCH_0 low 2 ns after the fourth. clk_to_match is the outputs' delay.
 * Build the netlist first (make seq).
 
 * kit cells and netlist
@@ -52,13 +53,14 @@ Cwclk wclk 0 100f
 .meas tran sel_0_written find v(sel_0) at=9n
 .meas tran wx_0_written find v(wx_0) at=9n
 .meas tran keyq_0_cycle_3 find v(keyq_0) at=13n
-.meas tran match_0_after_3 find v(match_0) at=16n
-.meas tran err_after_3 find v(err) at=16n
+.meas tran match_0_after_3 find v(match_0) at=17n
+.meas tran err_after_3 find v(err) at=17n
 .meas tran match_0_under_reset find v(match_0) at=6n
-.meas tran match_0_idle find v(match_0) at=20.5n
+.meas tran match_0_idle find v(match_0) at=22n
+.meas tran clk_to_match trig v(clk) val='vdd/2' fall=3 targ v(match_0) val='vdd/2' rise=1
 .meas tran sen_pulses_at_19n integ v(sen) from=0 to=19n
 
 .option method=gear reltol=1e-4
 .save v(clk) v(sen) v(wclk) v(sel_0) v(wx_0) v(keyq_0) v(match_0) v(err)
-.tran 10p 20.6n
+.tran 10p 22.5n
 .end

@@ -19,7 +19,7 @@ The macro's pins are listed in the table below.
 | TRIM[3:0] | in | static trim code, one for the whole macro |
 | IBIAS | in | bias current, 10 uA sunk from the pin |
 | VREF | in | latch reference, 0.40 V, decoupled on chip |
-| MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search |
+| MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search; valid 2.0 ns after CLK fall (1.23 ns at ss 1.08 V 85 C, seq_smoke block bench) |
 | ERR | out | this cycle's command was refused, or its sense enable never fired |
 | VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
 
