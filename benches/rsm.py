@@ -41,7 +41,7 @@ def trimmed_window(job):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--monte-carlo", type=int, default=10)
-    parser.add_argument("--workers", type=int, default=min(3, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
     arguments = parser.parse_args()
     corner = bench.Corner.from_environment()
     pool = ProcessPoolExecutor(arguments.workers)
