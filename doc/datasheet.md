@@ -52,14 +52,14 @@ The tester trims at 1.08 V and 85 C, where the search is slowest and the miss le
 
 The window is the widest run of codes that pass both steps (the lowest of equally wide runs), and the code is its centre, the lower of two centres. If no code passes, the die is rejected. The procedure is tcam/trim.py; its tests are tests/test_trim.py.
 
-**Slice against whole macro (R5).** The benches trim each die on the trim slice, which stands in for the macro at a tenth of its run time. Once, outside CI (`make trim-macro`, bench trim_macro, 2026-12-25, commit 1d5615e), the procedure above was run on the whole macro's pins at 1.08 V 85 C, typical process, no mismatch, and compared with the slice's trim of the same die:
+**Slice against whole macro (R5).** The benches trim each die on the trim slice, which carries the other fourteen rows as one merged channel that switches like the real ones. Once, outside CI (`make trim-macro`, bench trim_macro, commit 0a6fff6, VREF 0.35 V), the procedure above was run on the whole macro's pins at 1.08 V 85 C, typical process, no mismatch, and compared with the slice's trim of the same die. The table gives both.
 
-| | code | window | codes passing each step |
+| | code | window | codes passing both steps |
 |---|---|---|---|
-| slice | 5 | 0 to 11 | both steps: 0 to 11 (per step not printed) |
-| whole macro | none | empty | match step: 9 to 15; miss step: 0 to 7 |
+| slice | 3 | 0 to 7 | 0 to 7 |
+| whole macro | 3 | 1 to 6 | 1 to 6 |
 
-The two disagree: the macro's capture of MATCH_RSV needed DONE about 0.4 ns before CLK fall, where the slice allowed 0.1 ns (Design notes, section 4, 'The slice's deadline is later than the macro's'). The capture has since been rebuilt and the slice given the capture path's deadline; the comparison has not been run again.
+The two pick the same code, and each edge of the window agrees within one code. The run took 30 CPU-minutes (24,921 iterations at 80 ms). It has not been repeated since VREF was raised to 0.40 V.
 
 ## 6. Verification
 

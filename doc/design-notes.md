@@ -62,6 +62,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **The capture's setup on the critical path.** FLAG passed an AND with the valid bit and the reset mux, and DONE an AND with the search flop, before their flops: 0.34 and 0.41 ns before CLK fall in the kit's slow Liberty, out of a 2.5 ns evaluation. Fix: FLAG and DONE go straight into their flops (setup 0.19 ns), the command flops and valid bits are captured at the same edge, and the gating follows the flops. The valid bits move to CLK fall so that MATCH holds for a whole cycle.
 
+**MATCH slow behind one weak gate.** With the gating moved after the capture flops, the whole macro at ss 1.08 V 85 C read every MATCH of its first all-match search as 0 with ERR 0, although every flag had latched 0.3 ns before CLK fall: the NOR3 that forms 'this cycle searched and DONE came' drove seventeen AND3 gates, and MATCH rose 1.8 ns after CLK fall, after the bench had read it. Fix: a buf_8 between that NOR3 and the AND3 gates (1.23 ns from CLK fall to MATCH at ss 1.08 V 85 C in the seq_smoke block bench), and MATCH, MATCH_RSV and ERR are specified, and read, 2.0 ns after CLK fall.
+
 ## 7. Trim window
 
 **Windows cut off at code 0.** With the faster detector and capture, every die's timing edge at 1.08 V 85 C fell below code 0, and its window was set by the miss step alone: in the first sign-off run of this design, mismatch samples trimmed to windows of 0 to 1 codes (ss 1.08 V 85 C, ss 1.08 V -40 C and ff 1.32 V 85 C, samples 1 and 2), and sample 2 at ss -40 C read one wrong flag at its code 0, where the cold search is slowest. Fix: VREF raised from 0.35 V to 0.40 V, the top of the plan's range. The miss step then runs at 0.20 V, which lifts the window's top edge by about 50 mV / (R_stack I_unit), seven codes at ss, while a matched line needs 12% longer to reach VREF + dSE. On those two samples the windows became 0 to 11 (ff) and 1 to 9 (ss -40 C), the codes 5, the margins 256 and 258 mV, with no wrong flag (trim bench, run outside the sign-off on the same dies). The cold timing slack at the tester's code is 9 ps there, against the 0.15 ns aimed at.
