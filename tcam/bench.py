@@ -200,7 +200,12 @@ def _ngspice(deck, folder, name, timeout_s):
     return done.returncode, done.stdout, problems
 
 
-def run(deck, folder, name, timeout_s=1500):
+# One ngspice run's wall-time limit: the whole macro takes 17 to 21 CPU-minutes,
+# and with eight runs sharing the machine its wall time passed 25 minutes.
+RUN_LIMIT_S = 45 * 60
+
+
+def run(deck, folder, name, timeout_s=RUN_LIMIT_S):
     """Run one deck in folder; returns the waveforms read back.
 
     A run that ngspice stops, or whose output names a problem, fails the
