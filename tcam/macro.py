@@ -101,7 +101,7 @@ class MacroRun:
         includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
                                                   bench.CIRCUIT / "tcam16x16.sp"]
         deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
-                          stop=clock.fall(len(self.cycles) - 1) + 1.5e-9, saves=saves)
+                          stop=clock.fall(len(self.cycles) - 1) + OUTPUT_VALID + 0.5e-9, saves=saves)
         return deck, clock
 
 

@@ -94,3 +94,9 @@ def test_decision_windows_take_each_search_to_its_slowest_word():
                    [(3, 5, 1.9e-9), (2, 17, 1.6e-9), (2, 0, 1.2e-9)]):
         windows = macro.decision_windows(clock, delays)
         assert windows == [pytest.approx((14e-9, 15.6e-9)), pytest.approx((19e-9, 20.9e-9))]
+
+
+def test_the_run_lasts_until_the_last_cycle_is_read(tmp_path):
+    cycles = short_cycles()
+    deck, clock = macro.MacroRun(cycles, PERIOD, VDD, code=8).deck("* header", corner(tmp_path))
+    assert deck.stop > clock.fall(len(cycles) - 1) + macro.OUTPUT_VALID
