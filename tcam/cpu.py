@@ -20,8 +20,12 @@ class CpuError(RuntimeError):
     """No record, or a record that cannot be read."""
 
 
-def bench_runs(top):
-    """{(bench, run folder name): CPU seconds} over every record below top."""
+def bench_runs(top, required=True):
+    """{(bench, run folder name): CPU seconds} over every record below top.
+
+    A folder with no record fails unless required is False (a configuration
+    whose checks run no ngspice, such as a layout's DRC and LVS alone).
+    """
     runs = defaultdict(float)
     for record in sorted(Path(top).rglob(f"*{CPU_SUFFIX}")):
         parts = record.relative_to(top).parts
@@ -33,7 +37,7 @@ def bench_runs(top):
         except ValueError:
             raise CpuError(f"{record}: not a number of seconds") from None
         runs[(parts[where + 1], parts[where + 2])] += seconds
-    if not runs:
+    if not runs and required:
         raise CpuError(f"no {CPU_SUFFIX} record below {top}")
     return dict(runs)
 
@@ -57,7 +61,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     runs = {}
     for folder in arguments.folders:
-        runs.update({(key[0], f"{folder.name}/{key[1]}"): value for key, value in bench_runs(folder).items()})
+        if not folder.is_dir():
+            raise CpuError(f"{folder}: no such sign-off folder")
+        runs.update({(key[0], f"{folder.name}/{key[1]}"): value
+                     for key, value in bench_runs(folder, required=False).items()})
+    if not runs:
+        raise CpuError("no " + CPU_SUFFIX + " record below " + ", ".join(map(str, arguments.folders)))
     print("\n".join(summary(runs)))
 
 

@@ -44,3 +44,15 @@ def test_a_record_outside_a_run_folder_fails(tmp_path):
     (tmp_path / "stray.cpu_s").write_text("1.0\n")
     with pytest.raises(cpu.CpuError, match="not inside"):
         cpu.bench_runs(tmp_path)
+
+
+def test_a_configuration_without_simulations_adds_nothing(tmp_path, capsys):
+    simulated, drawn = tmp_path / "macro", tmp_path / "channel"
+    record(simulated, "trim", "typ", "trim", "120\n")
+    drawn.mkdir()
+    cpu.main([str(simulated), str(drawn)])
+    assert "total            2.0 CPU-minutes" in capsys.readouterr().out
+    with pytest.raises(cpu.CpuError, match="no .cpu_s record"):
+        cpu.main([str(drawn)])
+    with pytest.raises(cpu.CpuError, match="no such sign-off folder"):
+        cpu.main([str(tmp_path / "missing")])
