@@ -124,7 +124,7 @@ Findings R13 to R21 were made on the first cut's circuits, benches and CI record
    * - R13
      - The replica detector answered 0.73 ns (ss 85 C) to 0.83 ns (ss -40 C) after the crossing, so no trim code passed at ss.
      - search does not close at ss
-     - An auto-zeroed detector (0.40 ns at ss 85 C, 0.35 ns at ss -40 C in the segen block bench), FLAG and DONE straight into their capture flops (setup 0.19 ns instead of 0.34 to 0.41 ns). The 0.25 ns target is not met.
+     - An auto-zeroed detector (0.40 ns at ss 85 C, 0.35 ns at ss -40 C in the segen block bench), FLAG and DONE straight into their capture flops (setup 0.19 ns instead of 0.34 to 0.41 ns), VREF raised to 0.40 V. The 0.25 ns target is not met, but the whole macro reads no wrong flag with its slowest decision at 2.141 ns at ss 1.08 V 85 C.
      - segen block bench at the five corners; macro.search_delay_ns and macro.wrong_flags at every corner; open rows on signoff/pending.
    * - R14
      - The 0.7 mirror fired the detector at a fraction of its threshold; at ff 1.32 V 85 C no code passed at the corner.
@@ -144,7 +144,7 @@ Findings R13 to R21 were made on the first cut's circuits, benches and CI record
    * - R17
      - 1.727 mW at typical: sense channels 1.034 mW.
      - power over limit
-     - Static trim switches with one enable a channel; sources no longer run hot.
+     - Static trim switches with one enable a channel; sources no longer run hot. Not enough: 1.802 mW at typical, with the detector's gain stages and a faster latch costing what the switches saved; listed on signoff/pending.
      - power.supply_mw with each branch.
    * - R18
      - The latch is a double-tail latch where the specification names a StrongARM.

@@ -200,8 +200,10 @@ def _ngspice(deck, folder, name, timeout_s):
     return done.returncode, done.stdout, problems
 
 
-# One ngspice run's wall-time limit: the whole macro takes 17 to 21 CPU-minutes,
-# and with eight runs sharing the machine its wall time passed 25 minutes.
+# One ngspice run's wall-time limit: the whole macro takes 18 to 23 CPU-minutes
+# at four corners, and with eight runs sharing the machine its wall time is up
+# to half as long again. At ss 1.08 V -40 C it had not finished after 44
+# CPU-minutes, and the limit stops it.
 RUN_LIMIT_S = 45 * 60
 
 

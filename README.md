@@ -1,6 +1,6 @@
 # tcam16x16: 16 x 16 ternary CAM hard macro on IHP SG13G2
 
-tcam16x16 is a 16-word by 16-bit ternary content-addressable memory for microcontroller cores, built on the IHP SG13G2 kit's sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C). One search per clock compares a key with every word and returns all 16 match flags. Each match line is sensed by a current race: a cascoded PMOS source, trimmed by a 4-bit binary-weighted DAC, charges the line, a replica always-match word fires the sense enable, and a StrongARM latch per word compares its line with VREF. The trim code is chosen by a tester procedure that ships with the macro.
+tcam16x16 is a 16-word by 16-bit ternary content-addressable memory for microcontroller cores, built on the IHP SG13G2 kit's sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C). One search per clock compares a key with every word and returns all 16 match flags. Each match line is sensed by a current race: a cascoded PMOS source, trimmed by a 4-bit binary-weighted DAC, charges the line, a replica always-match word fires the sense enable, and a clocked latch per word compares its line with VREF. The trim code is chosen by a tester procedure that ships with the macro.
 
 ## 1. Block diagram
 
@@ -22,31 +22,52 @@ tcam16x16 is a 16-word by 16-bit ternary content-addressable memory for microcon
 
 ## 2. Results
 
-Figures below come from two runs. **CI** is `.ci/run` on a clean clone of commit c3359a8 (2026-12-25, empty HOME): `signoff run` of signoff/tcam16x16.toml at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Its last line was SIGNOFF FAIL: function_typical was met and every other binding row missed or gave no figure at some corner or sample; those rows are now on signoff/pending with these figures. Several runs gave no figure because a run stopped by a too-small time step was run again and its log quoted ngspice's message, which voids the run; the log now says it in its own words, and the bias pin now carries its pad's capacitance (commit after c3359a8), neither yet run in CI. **Main job** is `make sim` on commit 7c4eb00, after the capture of MATCH and DONE was rebuilt and the slice given the capture path's deadline (Design notes, section 4); CI has not been run on that design yet. Only SIGNOFF PASS is signed off, and this is not.
+Figures come from the runs named in the last column. **Trim** is the trim bench of `signoff run` (signoff/tcam16x16.toml) in the sign-off run of commit 8fdd3c1, with VREF at 0.40 V, which the later commits leave unchanged for that bench. **Macro** is `signoff sim signoff/tcam16x16.toml macro` (and power, macro250) at the five corners on commit 0e85662. Every figure is from the schematic: the sense channel is drawn, DRC and LVS clean and extracted (section 5), but its extraction is not yet under the array. Only SIGNOFF PASS is signed off, and this is not: the rows still open are on signoff/pending, with their reasons.
 
-| figure (row) | specification | result | where | run |
-|---|---|---|---|---|
-| wrong flags, 16 writes and 12 searches, typical (function_typical) | 0 | 0 | typ 1.20 V 25 C | CI |
-| wrong flags, same pattern (function_corners) | 0 at every corner | 0 at typ and ff 1.32 V 85 C; 152 at ss 1.08 V 85 C; 140 printed at sf 1.08 V -40 C (run voided: rerun after a stopped time step); no figure at ss 1.08 V -40 C (the run passed the bench's 60 minutes) | five corners | CI |
-| search delay, CLK to latched decision, slowest word (search_delay) | at most 2.5 ns | 1.817 ns typ, 1.293 ns ff, 2.498 ns ss 85 C, 2.104 ns sf; no figure at ss -40 C | five corners | CI |
-| one-mismatch margin below the latch trip point, worst word (mismatch_margin) | at least 150 mV | 221.2 mV typ (printed, run voided: rerun after a stopped time step), 176.6 mV ss 85 C, 218.2 mV ff, 187.0 mV sf (plain runs); worst sample 153.3 mV (ss 85 C); 8 of 20 sample runs gave no figure (trip staircase at ss -40 C and one at ss 85 C, stopped or rerun time steps) | five corners, 4 samples | CI |
-| trim window at the corner (trim_window) | at least 3 codes | 16 typ (printed, voided as above), 3 ss 85 C, 14 sf; ff 1.32 V 85 C: no code passes at the corner; ss -40 C: no figure | five corners | CI |
-| untrimmed margin, code 8 (untrimmed_margin, reported) | none | 208.4 mV typ, 152.1 mV ss 85 C, 180.9 mV sf | plain runs | CI |
-| matched all-care line at the decision less its trip point | none (reported, R11) | 296.9 mV typ (286.9 mV above VREF) | typ | CI |
-| wrong flags at the tester's code under mismatch (matched_words_under_mismatch, own row) | 0 | 0 in every sample run that gave a figure (12 of 20) | five corners, 4 samples | CI |
-| VREF excursion during a decision (vref_excursion, own row) | at most 15 mV | 3.74 mV worst (ss 85 C); no figure at typ (voided), ff or ss -40 C | five corners | CI |
-| average supply power, 200 MHz, random keys (power) | at most 1.5 mW | 1.727 mW: sense channels 1.034, bias and SE generator 0.296, sequencer 0.262, drivers 0.134, array 0.00002 | typ | CI |
-| wrong flags at 250 MHz (search_250mhz, stretch) | 0 | 140 (search delay 1.822 ns; DONE after the capture) | typ | CI |
-| narrowest window at the 3-sigma vectors (worst_case_trimmable) | at least 1 code | 9 codes printed (delay vector 10, margin vector 9, power vector 16); the run was voided because its log quoted a stopped time step that it ran again | each figure's worst of 1.08/1.32 V and -40/85 C | CI |
-| response surface against Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.62 % printed, voided as above (10 seeded draws; delay 2.145 ns predicted, 2.169 ns simulated at its vector; margin to VREF 103.6 and 102.8 mV; slice power 0.704 and 0.698 mW) | the same conditions | CI |
-| wrong flags, search delay, trim code and window, typical | 0 | 0 flags, 1.793 ns, code 6, window 2 to 11 | typ 1.20 V 25 C | main job |
+| figure (row) | specification | result | run |
+|---|---|---|---|
+| wrong flags, 16 writes and 7 searches, typical (function_typical) | 0 | 0 | macro |
+| wrong flags, same pattern (function_corners) | 0 at every corner | 0 at typ, ss 1.08 V 85 C, ff 1.32 V 85 C and sf 1.08 V -40 C; no figure at ss 1.08 V -40 C: the run had not finished after 44 CPU-minutes and stops at its 45-minute limit | macro |
+| search delay, CLK rise to the latched decision, slowest word (search_delay) | at most 2.5 ns | 1.542 ns typ, 2.141 ns ss 1.08 V 85 C, 1.219 ns ff 1.32 V 85 C, 1.863 ns sf 1.08 V -40 C; no figure at ss 1.08 V -40 C (same run) | macro |
+| VREF and VBP excursions through each search of the whole macro | none (reported) | VREF 5.6 to 11.1 mV, VBP 5.5 to 8.6 mV | macro |
+| wrong flags and search delay at 250 MHz, typical (search_250mhz, stretch) | 0 | 0, 1.542 ns | macro250 |
+| one-mismatch margin below the latch trip point, worst word, at the tester's code (mismatch_margin) | at least 150 mV at every corner and sample | 225.4 to 276.5 mV in the plain runs; worst of the twenty samples 201.1 mV (ss 1.08 V 85 C, sample 4) | trim |
+| trim window at the corner's own supply and temperature (trim_window) | at least 3 codes | 12 (ss 1.08 V 85 C), 15 (ss 1.08 V -40 C), 16 (typ, ff 1.32 V 85 C, sf 1.08 V -40 C) | trim |
+| tester's code and window at 1.08 V 85 C | none | typ 7 (0 to 15), ss 6 (1 to 12), ff 7 (0 to 15), sf 6 (0 to 13) | trim |
+| untrimmed margin, code 8 (untrimmed_margin, reported) | none | 207.8 to 271.8 mV | trim |
+| wrong flags of matching and one-mismatch words at the tester's code (matched_words_under_mismatch, own row) | 0 | 0 in all 25 runs | trim |
+| timing slack of the latest decision before the capture's deadline, at the tester's code | aim 0.15 ns | 0.158 ns (ss 1.08 V -40 C) to 1.074 ns (ff) in the plain runs; 0.009 ns on ss 1.08 V -40 C, sample 2 | trim |
+| VREF excursion through a decision (vref_excursion, own row) | at most 15 mV | 4.3 to 8.7 mV | trim |
+| VBP excursion through a decision | none (reported) | 7.1 to 10.7 mV, mostly the compensation's overshoot as the sources turn on | trim |
+| average supply power, 200 MHz, random keys, typical (power) | at most 1.5 mW | 1.802 mW: sense channels 0.887, bias and SE generator 0.409, sequencer 0.372, drivers 0.134, array 0.00004 | power |
+| narrowest window at the 3-sigma vectors of delay, margin and power (worst_case_trimmable) | at least 1 code | 12 codes (delay 16, margin 12, power 16) | rsm, sign-off run of commit 0934a4f |
+| response surface against a 10-draw Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.20 % | rsm, same run |
+| detector's auto-zero loop: phase margin; start-up residue after two precharges (autozero_phase_margin, autozero_startup, own rows) | at least 60 degrees; at most 5 mV | 127.8 to 151.2 degrees; 4.87 mV worst (ss 1.08 V 85 C, from VDD) | sign-off run of commit fb4f021 |
+| trim DAC's worst step (dac_dnl, own row) | at most 0.5 LSB | 0.064 LSB at typical | `signoff sim ... src`, commit 1ae6236 |
+| sense channel: DRC, LVS, area | clean | 0 errors, match (71 devices, 39 nets), 774.7 um2 | `signoff run signoff/tcam_channel.toml`, commit aec952f |
+| slice's trim against the whole macro's, 1.08 V 85 C, typical die (R5) | within one code | both code 3; windows 0 to 7 (slice) and 1 to 6 (macro) | `make trim-macro`, commit 0a6fff6, VREF 0.35 V |
 
 ![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](doc/search_typ.png)
 
-The picture shows the trim slice at typical, the tester's code 5, from the CI run's plain trim run (drawn by doc/plot_search.py, which is committed beside it): matched lines ramp through VREF until the sense enable fires about 1.8 ns after CLK rise; a line with one mismatch settles near 0.1 V.
+The picture shows the trim slice at typical at the tester's code 7, from the trim bench's plain run (drawn by doc/plot_search.py, committed beside it): matched lines cross VREF about 1.0 ns after CLK rise, the sense enable fires about 0.5 ns later and the reserved flag sets; a line with one mismatch settles near 0.1 V.
 
-Run time (R12), measured in the CI run on this machine (8 cores, gear integration, reltol 1e-3): the slice runs at 12 to 15 ms per Newton iteration and the whole macro at 88 to 101 ms; one trim sweep of 33 searches takes about 24,000 iterations and the macro's pattern of 29 cycles 18,000 to 21,000. Per run, in CPU-minutes of ngspice: macro 32 to 38 (five corners), trim plain 13 to 16, trim sample 8 to 10 (twenty), macro250 36, rsm 83 (three workers), power 21, and the macro at ss 1.08 V -40 C, stopped at the bench's 60 minutes. In all about 590 CPU-minutes, and CI took 1 h 54 min of wall time: over the plan's 200 CPU-minutes and 30 minutes, and the macro runs are over its 25 minutes a job. Levers taken, in this order: one transient steps TRIM through all 16 codes (the trim sweep); storage set by .ic where a bench does not write (power); the comparison of the slice's trim with the whole macro's runs outside CI (`make trim-macro`); 4 ns of settling from the operating point instead of a start with uic. Trapezoidal integration was tried as a lever and withdrawn: it decided latches by truncation error (Design notes, section 4). The next lever is the plan's searches-only macro run for the model bench.
+### Run time
 
+Each ngspice run records its own CPU time, and `make test` prints the sum per bench, the longest run and the total after the sign-off. The table gives the sign-off runs of this design.
+
+| bench | runs | CPU-minutes | from |
+|---|---|---|---|
+| trim (slice: tester's sweep at 1.08 V 85 C, corner sweep or judged searches, trip bisection) | 25 | 56.1 (2.0 to 3.2 a run) | sign-off run of commit 0934a4f |
+| macro (slice trim, then the whole macro: reset, 16 writes, 7 searches) | 5 | 19.7 to 24.3 a run at typ, ss 1.08 V 85 C, ff and sf; more than 44 (stopped at its limit) at ss 1.08 V -40 C | `signoff sim`, commit 0e85662 |
+| macro250 | 1 | 19.0 | `signoff sim`, commit 0e85662 |
+| power (slice trim, 16 random writes, 10 random searches) | 1 | 22.4 | `signoff sim`, commit 0e85662 |
+| rsm (two workers) | 1 | 26.4 | sign-off run of commit 0934a4f |
+| src, segen_az (block decks) | 10 | under 1 | sign-off run of commit 0934a4f |
+| total | 43 | about 240 | |
+
+The whole of CI stays above the 200 CPU-minutes aimed at: about 590 on the first cut, about 230 on this design's first integration (sign-off run of commit fb4f021, whose four macro runs timed out) and about 240 now (the figures above), and the macro's runs are over the 25 minutes aimed at for one run. The aim stays; it is on the pending list. CI prints its own CPU-minutes and wall time at the end of `make test`.
+
+Levers, in the order they paid (design notes, section 5). The trim slice keeps whole cells only in column 0, whose key changes, and merges the fifteen always-matching columns of each row into two compare branches: 3.0 ms per Newton iteration against 9 ms, at about 700 iterations per search. Trip points come from a seven-search bisection in one transient instead of a 19-level staircase. The source has 25 devices a channel instead of 92. The macro pattern covers the specification's cases in 7 searches instead of 12 (24 cycles). The whole macro runs at 70 to 85 ms per iteration and about 650 iterations per cycle. Measured and not kept: chgtol, trtol, vntol and abstol relaxed (each moved latch decisions by 50 to 114 ps), bypass and rshunt (no change), KLU (5% on the slice, and the macro's operating point fails), storage by .ic on the macro (its operating point falls back to gmin stepping) and a start with uic (MIM capacitors' inner nodes start at 0 V and throw VBP off).
 
 ## 3. Set-up
 
@@ -55,11 +76,11 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sequencer netlist and runs the main job: the whole macro on transistors at the typical corner, trimmed on the slice first, with the writes, searches, wrong flags and search delay printed |
-| `make test` | the build from source, unit tests, the sequencer's Icarus bench, then `signoff run` on each configuration in signoff/ |
+| `make test` | the build from source (sequencer netlist, generated netlists, the channel's GDS), unit tests, the sequencer's Icarus bench, the own LU.b and wide-metal check of the channel, then `signoff run` on each configuration in signoff/ and the CPU-minutes |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Icarus Verilog, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. A row not yet met stands in signoff/pending with its best figure and reason, and is printed by every CI run.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Icarus Verilog, KLayout's Python module (klayout, installed by .ci/run), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. A row not yet met stands in signoff/pending with its best figure and reason, and is printed by every CI run.
 
 ## 4. Layout of the project
 
@@ -69,6 +90,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | rtl/, synth/ | the sequencer and its Yosys synthesis to kit cells (synth/seq.mk) |
 | tcam/ | trim procedure, measurements, test pattern, response surfaces and bench drivers (Python) |
 | benches/ | command benches run by signoff (macro, trim, power, rsm) and block decks (benches/blocks, run with benches/blocks/run) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests (pytest), the sequencer bench (tests/seq) and test inputs (tests/cases) |
+| layout/ | the channel's klayout.db script, its own rule check (rules.py) and layout.mk |
+| signoff/ | sign-off configurations of the macro and the drawn channel, the locked limits and the pending list |
+| tests/ | unit tests (pytest), the sequencer bench (tests/seq), test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, design notes and the design review record |

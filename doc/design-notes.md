@@ -67,3 +67,5 @@ Each entry is a design failure met while building the macro, with its cause and 
 ## 7. Trim window
 
 **Windows cut off at code 0.** With the faster detector and capture, every die's timing edge at 1.08 V 85 C fell below code 0, and its window was set by the miss step alone: in the first sign-off run of this design, mismatch samples trimmed to windows of 0 to 1 codes (ss 1.08 V 85 C, ss 1.08 V -40 C and ff 1.32 V 85 C, samples 1 and 2), and sample 2 at ss -40 C read one wrong flag at its code 0, where the cold search is slowest. Fix: VREF raised from 0.35 V to 0.40 V, the top of the plan's range. The miss step then runs at 0.20 V, which lifts the window's top edge by about 50 mV / (R_stack I_unit), seven codes at ss, while a matched line needs 12% longer to reach VREF + dSE. On those two samples the windows became 0 to 11 (ff) and 1 to 9 (ss -40 C), the codes 5, the margins 256 and 258 mV, with no wrong flag (trim bench, run outside the sign-off on the same dies). The cold timing slack at the tester's code is 9 ps there, against the 0.15 ns aimed at.
+
+**The whole macro at ss 1.08 V -40 C runs too long (open).** At the other four corners the macro's 24 cycles take 18 to 23 CPU-minutes (70 to 85 ms per iteration, about 650 iterations a cycle); at ss 1.08 V -40 C the run had not finished after 44 CPU-minutes, on the first cut as on this design, and the cause has not been found (the slice at the same corner runs at its usual cost). The bench's limit stops it, and function_corners and search_delay stay open there.
