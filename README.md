@@ -22,7 +22,7 @@ tcam16x16 is a 16-word by 16-bit ternary content-addressable memory for microcon
 
 ## 2. Results
 
-Figures come from the runs named in the last column. **Trim** is the trim bench of `signoff run` (signoff/tcam16x16.toml) in the sign-off run of commit 8fdd3c1, with VREF at 0.40 V, which the later commits leave unchanged for that bench. **Macro** is `signoff sim signoff/tcam16x16.toml macro` (and power, macro250) at the five corners on commit 0e85662. Every figure is from the schematic: the sense channel is drawn, DRC and LVS clean and extracted (section 5), but its extraction is not yet under the array. Only SIGNOFF PASS is signed off, and this is not: the rows still open are on signoff/pending, with their reasons.
+Figures come from the runs named in the last column. **Trim** is the trim bench of `signoff run` (signoff/tcam16x16.toml) in the sign-off run of commit 8fdd3c1, with VREF at 0.40 V, which the later commits leave unchanged for that bench. **Macro** is `signoff sim signoff/tcam16x16.toml macro` (and power, macro250) at the five corners on commit 0e85662. Every figure is from the schematic: the sense channel is drawn, DRC and LVS clean and extracted (datasheet, section 9), but its extraction is not yet under the array. Only SIGNOFF PASS is signed off, and this is not: the rows still open are on signoff/pending, with their reasons.
 
 | figure (row) | specification | result | run |
 |---|---|---|---|
