@@ -180,10 +180,10 @@ def merged(name, nodes, model, fields, count):
     within 0.5%.
     """
     width = float(fields["w"].rstrip("u")) * count
-    area = float(fields["as"].rstrip("p")) * count
-    perimeter = float(fields["ps"].rstrip("u")) * count
+    junctions = {key: float(fields[key].rstrip("pu")) * count for key in ("as", "ad", "ps", "pd")}
     return (f"{name} {' '.join(nodes)} {model} w={width:.2f}u l={fields['l']} "
-            f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u")
+            f"as={junctions['as']:.3f}p ad={junctions['ad']:.3f}p "
+            f"ps={junctions['ps']:.2f}u pd={junctions['pd']:.2f}u")
 
 
 def compare_stacks(name, line, levels, count):

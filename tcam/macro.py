@@ -18,7 +18,7 @@ from .pattern import RESERVED, WIDTH, WORDS, expected_flags
 
 ROWS = 18
 REPLICA = 17
-VREF = 0.40
+VREF = 0.40             # see the design notes, 'Windows cut off at code 0'
 SETTLE = 4e-9            # from the operating point to the first edge
 OUTPUT_LOAD = "10f"
 # MATCH, MATCH_RSV and ERR are read this long after CLK fall, before the next

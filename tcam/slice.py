@@ -17,7 +17,7 @@ from .pattern import BASE_KEY
 ROWS = {"a": 0, "b": 1, "r": 16, "p": 17}
 FLAG_PIN = {"a": "flag_a", "b": "flag_b", "r": "flag_r", "p": "done"}
 FLIP_COLUMN = 0
-VREF = 0.40             # see the design notes, 'VREF raised to 0.40 V'
+VREF = macro.VREF
 PERIOD = 5e-9
 SETTLE = 4e-9            # from the operating point to the first search
 
