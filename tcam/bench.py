@@ -154,7 +154,11 @@ class Deck:
     step: float = 50e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
-    options: str = "method=gear reltol=1e-3"
+    # At -40 C the conductance of nodes between off devices falls below the
+    # default pivot tolerance (1e-13 S), and the whole macro's operating point
+    # spent more than 17 CPU-minutes reordering the matrix; with pivtol at
+    # 1e-18 it takes 45 s, as at the other corners.
+    options: str = "method=gear reltol=1e-3 pivtol=1e-18"
     uic: bool = False
 
     def text(self, wave_file):

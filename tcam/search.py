@@ -24,14 +24,18 @@ SA_SIDES = ("mb", "xb")
 SA_EDGE = "fall"
 
 
-def side_probes(channel):
-    """Vectors of the two latch sides of a channel instance path."""
-    return [f"v({channel}.{SA_INSTANCE}.{side})" for side in SA_SIDES]
+def side_probes(channel, joint="."):
+    """Vectors of the two latch sides of a channel instance path.
+
+    joint comes between the latch's instance and its node: '.' in the
+    schematic's hierarchy, '_' in a flat extraction (xsa_mb).
+    """
+    return [f"v({channel}.{SA_INSTANCE}{joint}{side})" for side in SA_SIDES]
 
 
-def channel_decision(waves, channel, flag, vdd, rise_after, period, required=True):
+def channel_decision(waves, channel, flag, vdd, rise_after, period, required=True, joint="."):
     """decision() of one channel, from its saved sides and flag."""
-    first, second = side_probes(channel)
+    first, second = side_probes(channel, joint)
     return decision(waves["time"], waves["v(clk)"], waves[first], waves[second], waves[flag],
                     vdd, rise_after, period, SA_EDGE, required)
 

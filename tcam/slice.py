@@ -22,6 +22,26 @@ PERIOD = 5e-9
 SETTLE = 4e-9            # from the operating point to the first search
 
 
+@dataclass(frozen=True)
+class Blocks:
+    """Where the slice's blocks come from.
+
+    By default the corner's netlist holds every block. A drawn channel's
+    netlist holds tcam_channel alone, flat, so the slice's other blocks come
+    from their schematics and its latch sides are named xsa_mb and xsa_xb.
+    """
+    schematics: tuple = ()
+    joint: str = "."
+
+    def includes(self, corner):
+        return ([corner.netlist] + [bench.CIRCUIT / name for name in self.schematics]
+                + [bench.STDCELLS, bench.CIRCUIT / "tcam_slice.sp"])
+
+
+SCHEMATIC = Blocks()
+DRAWN_CHANNEL = Blocks(("tcam_cell.sp", "tcam_sldrv.sp", "tcam_bias.sp", "tcam_segen.sp"), "_")
+
+
 def stored_words():
     return {"a": (BASE_KEY, 0xFFFF), "b": (BASE_KEY ^ (1 << FLIP_COLUMN), 0xFFFF),
             "r": (BASE_KEY, 0xFFFF), "p": (0, 0)}
@@ -73,16 +93,16 @@ def corner_searches(code, vref, sample):
     return searches
 
 
-def probes(instance):
+def probes(instance, blocks=SCHEMATIC):
     saves = ["v(clk)", "v(vref)", f"v({instance}.vbp)", "i(vsupply)"]
     for name, row in ROWS.items():
         saves.append(f"v({instance}.ml_{row})")
         saves.append(f"v({FLAG_PIN[name]})")
-        saves += search.side_probes(f"{instance}.xch{row}")
+        saves += search.side_probes(f"{instance}.xch{row}", blocks.joint)
     return saves
 
 
-def slice_deck(header, corner, searches, vdd, bisect=()):
+def slice_deck(header, corner, searches, vdd, bisect=(), blocks=SCHEMATIC):
     """One transient over the searches; bisect names rows whose lines are forced."""
     clock = bench.Clock(PERIOD, start=SETTLE)
     cycles = len(searches) + 1                       # a first search settles the latches
@@ -112,13 +132,13 @@ def slice_deck(header, corner, searches, vdd, bisect=()):
     body += storage_ic("xslice")
     if bisect:
         body += bisection(clock, len(searches), searches[0].vref, vdd, bisect)
-    deck = bench.Deck("tcam16x16 trim slice", header, bench.cell_includes(corner)
-                      + [bench.CIRCUIT / "tcam_slice.sp"], body, stop=clock.fall(cycles) + 0.5e-9,
-                      saves=probes("xslice") + [f"v(level_{name})" for name in bisect])
+    deck = bench.Deck("tcam16x16 trim slice", header, blocks.includes(corner), body,
+                      stop=clock.fall(cycles) + 0.5e-9,
+                      saves=probes("xslice", blocks) + [f"v(level_{name})" for name in bisect])
     return deck, clock
 
 
-def read_searches(waves, clock, searches, vdd):
+def read_searches(waves, clock, searches, vdd, blocks=SCHEMATIC):
     """Decision of every observed row, and each line's peak, per search.
 
     A latch that never decides (a code too slow for the clock) is read as
@@ -131,7 +151,7 @@ def read_searches(waves, clock, searches, vdd):
         row_results = {}
         for name, row in ROWS.items():
             decided = search.channel_decision(waves, f"xslice.xch{row}", f"v({FLAG_PIN[name]})",
-                                              vdd, after, PERIOD, required=False)
+                                              vdd, after, PERIOD, required=False, joint=blocks.joint)
             peak = search.window_peak(time, waves[f"v(xslice.ml_{row})"], clock.rise(index), decided)
             row_results[name] = (decided, peak)
         results.append((item, row_results))
@@ -152,28 +172,25 @@ def code_results(results):
             for code, entry in sorted(by_code.items())]
 
 
-def run_searches(corner, folder, name, vdd, temp, searches, extra=()):
+def run_searches(corner, folder, name, vdd, temp, searches, extra=(), blocks=SCHEMATIC):
     """One transient over the searches at vdd and temp; (results, waves, clock)."""
     header = corner.header_at(vdd, temp) + "\n" + "\n".join(extra)
-    deck, clock = slice_deck(header, corner, searches, vdd)
+    deck, clock = slice_deck(header, corner, searches, vdd, blocks=blocks)
     deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
     waves = bench.run(deck, folder, name)
-    return read_searches(waves, clock, searches, vdd), waves, clock
+    return read_searches(waves, clock, searches, vdd, blocks), waves, clock
 
 
 def run_sweep(corner, folder, name, vdd, temp, margins=False, codes=range(trim.CODES), vref=VREF,
-              extra=()):
-    header = corner.header_at(vdd, temp) + "\n" + "\n".join(extra)
+              extra=(), blocks=SCHEMATIC):
     searches = sweep_searches(vref, codes, margins)
-    deck, clock = slice_deck(header, corner, searches, vdd)
-    deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
-    waves = bench.run(deck, folder, name)
-    return read_searches(waves, clock, searches, vdd), waves
+    results, waves, _ = run_searches(corner, folder, name, vdd, temp, searches, extra, blocks)
+    return results, waves
 
 
-def trim_die(corner, folder, extra=()):
+def trim_die(corner, folder, extra=(), blocks=SCHEMATIC):
     """The tester's trim of this die at 1.08 V and 85 C: (code, window)."""
-    results, _ = run_sweep(corner, folder, "trim", trim.TRIM_VDD, trim.TRIM_TEMP, extra=extra)
+    results, _ = run_sweep(corner, folder, "trim", trim.TRIM_VDD, trim.TRIM_TEMP, extra=extra, blocks=blocks)
     return trim.pick_code(code_results(results))
 
 
@@ -250,7 +267,7 @@ def bisection_read(waves, clock, index, name, vdd):
     return wf.value_at(waves["time"], waves[f"v({FLAG_PIN[name]})"], clock.fall(index) + BISECTION_READ) > vdd / 2
 
 
-def trip_points(corner, folder, code, vdd, temp, vref=VREF):
+def trip_points(corner, folder, code, vdd, temp, vref=VREF, blocks=SCHEMATIC):
     """Each observed row's latch trip voltage on this die at the corner.
 
     The lines of rows a, b and r are forced, each by its own bisection, one
@@ -260,7 +277,7 @@ def trip_points(corner, folder, code, vdd, temp, vref=VREF):
     """
     header = corner.header_at(vdd, temp)
     searches = [Search(code, BASE_KEY, vref, "trip") for _ in range(len(BISECTION_STEPS) + 1)]
-    deck, clock = slice_deck(header, corner, searches, vdd, OBSERVED)
+    deck, clock = slice_deck(header, corner, searches, vdd, OBSERVED, blocks)
     deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
     waves = bench.run(deck, folder, "trip")
     time = waves["time"]
@@ -340,3 +357,53 @@ def judge(results, trips, code):
     if margin is None or matched is None:
         raise wf.MeasurementError(f"no matching and one-mismatch search at code {code}")
     return margin, matched, matched_vref, wrong
+
+
+# ----------------------------------------------------------------------------
+# one die, trimmed and judged
+# ----------------------------------------------------------------------------
+@dataclass
+class Die:
+    code: int
+    tester_window: trim.Window
+    results: list
+    waves: dict
+    clock: bench.Clock
+    trips: dict
+
+
+def trim_and_search(corner, sample, blocks=SCHEMATIC):
+    """The tester's trim of this die at 1.08 V 85 C, then its searches and
+    its observed latches' trip points at the corner."""
+    code, tester_window = trim_die(corner, corner.folder / "trim", blocks=blocks)
+    bench.log(f"tester code {code}, window {tester_window.low}..{tester_window.high}")
+
+    searches = corner_searches(code, VREF, sample)
+    results, waves, clock = run_searches(corner, corner.folder / "corner", "corner", corner.vdd,
+                                         corner.temp, searches, blocks=blocks)
+
+    trips = trip_points(corner, corner.folder / "trip", code, corner.vdd, corner.temp, blocks=blocks)
+    bench.log("trip points (V): " + ", ".join(f"{name} {value:.4f}" for name, value in trips.items()))
+    return Die(code, tester_window, results, waves, clock, trips)
+
+
+def print_code_figures(die):
+    """The die's figures at the tester's code, and where it was trimmed."""
+    margin, matched, matched_vref, wrong = judge(die.results, die.trips, die.code)
+    bench.figure("margin_mv", margin * 1e3, 4)
+    bench.figure("matched_margin_mv", matched * 1e3, 4)
+    bench.figure("matched_minus_vref_mv", matched_vref * 1e3, 4)
+    bench.figure("wrong_flags_at_code", wrong)
+    slack = timing_slack(die.results, die.code)
+    if slack is None:
+        bench.log(f"a latch never decided at code {die.code}: no timing slack to print")
+    else:
+        bench.figure("timing_slack_ns", slack * 1e9, 4)
+    windows = decision_windows(die.results, die.clock)
+    time = die.waves["time"]
+    bench.figure("vref_excursion_mv", wf.excursion(time, die.waves["v(vref)"], windows) * 1e3, 4)
+    bench.figure("vbp_excursion_mv", wf.excursion(time, die.waves["v(xslice.vbp)"], windows) * 1e3, 4)
+    bench.figure("code", die.code)
+    bench.figure("tester_window_codes", die.tester_window.width)
+    bench.figure("trim_vdd", trim.TRIM_VDD)
+    bench.figure("trim_temp", trim.TRIM_TEMP)
