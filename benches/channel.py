@@ -20,7 +20,7 @@ from tcam import bench, channel, slice  # noqa: E402
 
 def main():
     corner = bench.Corner.from_environment()
-    blocks = channel.slice_blocks(corner.netlist.read_text())
+    blocks = channel.corner_blocks(corner)
     bench.log(f"{channel.CELL} from {corner.netlist}, " + ("flat" if blocks.joint != "." else "hierarchical"))
     die = slice.trim_and_search(corner, sample=True, blocks=blocks)
     slice.print_code_figures(die)

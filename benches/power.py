@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tcam import bench, macro, pattern, slice  # noqa: E402
+from tcam import bench, channel, macro, pattern, slice  # noqa: E402
 
 SEED = 20261225
 SEARCHES = 10
@@ -25,7 +25,8 @@ PERIOD = 5e-9
 
 def main():
     corner = bench.Corner.from_environment()
-    code, _ = slice.trim_die(corner, corner.folder / "trim")
+    blocks = channel.corner_blocks(corner)
+    code, _ = slice.trim_die(corner, corner.folder / "trim", blocks=blocks)
 
     chance = random.Random(SEED)
     words = [(chance.getrandbits(16), chance.getrandbits(16)) for _ in range(pattern.WORDS)]
@@ -33,7 +34,7 @@ def main():
     cycles += [pattern.Cycle("write", addr=addr, data=data, care=care) for addr, (data, care) in enumerate(words)]
     first = len(cycles)
     cycles += [pattern.Cycle("search", key=chance.getrandbits(16)) for _ in range(SEARCHES)]
-    run = macro.MacroRun(cycles, PERIOD, corner.vdd, code)
+    run = macro.MacroRun(cycles, PERIOD, corner.vdd, code, joint=blocks.joint)
     deck, clock = run.deck(corner.header.read_text(), corner)
     waves = bench.run(deck, corner.folder / "power", "power")
 

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tcam import bench, rsm, slice, trim  # noqa: E402
+from tcam import bench, channel, rsm, slice, trim  # noqa: E402
 
 EXTREMES = [(1.08, -40.0), (1.08, 85.0), (1.32, -40.0), (1.32, 85.0)]
 FIGURES = {"delay": +1, "margin": -1, "power": +1}       # sign of worse
@@ -24,7 +24,8 @@ LIBRARY = bench.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 def simulate(job):
     corner, name, vdd, temp, vector = job
     extra = rsm.parameter_lines(vector, LIBRARY.read_text()) if vector is not None else []
-    point = slice.run_point(corner, corner.folder / name, name, vdd, temp, FIXED_CODE, extra)
+    point = slice.run_point(corner, corner.folder / name, name, vdd, temp, FIXED_CODE, extra,
+                            blocks=channel.corner_blocks(corner))
     return {"delay": point.delay, "margin": point.margin, "power": point.power}
 
 
@@ -32,7 +33,7 @@ def trimmed_window(job):
     corner, name, vector = job
     extra = rsm.parameter_lines(vector, LIBRARY.read_text())
     try:
-        _, window = slice.trim_die(corner, corner.folder / name, extra)
+        _, window = slice.trim_die(corner, corner.folder / name, extra, channel.corner_blocks(corner))
         return window.width
     except trim.TrimError:
         return 0

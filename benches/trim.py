@@ -16,12 +16,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tcam import bench, slice, trim  # noqa: E402
+from tcam import bench, channel, slice, trim  # noqa: E402
 
 def main():
     corner = bench.Corner.from_environment()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    die = slice.trim_and_search(corner, sample)
+    die = slice.trim_and_search(corner, sample, channel.corner_blocks(corner))
     slice.print_code_figures(die)
     if not sample:
         window = trim.passing_window([r.passed for r in slice.code_results(die.results)])

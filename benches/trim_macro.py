@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tcam import bench, macro, pattern, slice, trim  # noqa: E402
+from tcam import bench, channel, macro, pattern, slice, trim  # noqa: E402
 from tcam import waveform as wf  # noqa: E402
 
 PERIOD = 5e-9
@@ -22,7 +22,8 @@ RECORD_MINUTES = 90      # a recorded run outside CI, thirty-four cycles of the 
 
 def main():
     corner = bench.Corner.from_environment()
-    slice_code, slice_window = slice.trim_die(corner, corner.folder / "trim")
+    blocks = channel.corner_blocks(corner)
+    slice_code, slice_window = slice.trim_die(corner, corner.folder / "trim", blocks=blocks)
 
     key, flipped = pattern.BASE_KEY, pattern.BASE_KEY ^ (1 << slice.FLIP_COLUMN)
     cycles = [pattern.Cycle("reset"), pattern.Cycle("write", addr=pattern.RESERVED, data=key, care=0xFFFF)]
@@ -32,7 +33,7 @@ def main():
         codes += [code, code]
         vrefs += [slice.VREF, slice.VREF - trim.GUARD_V]
     header = corner.header_at(trim.TRIM_VDD, trim.TRIM_TEMP)
-    run = macro.MacroRun(cycles, PERIOD, trim.TRIM_VDD, 0, codes=codes, vrefs=vrefs)
+    run = macro.MacroRun(cycles, PERIOD, trim.TRIM_VDD, 0, codes=codes, vrefs=vrefs, joint=blocks.joint)
     deck, clock = run.deck(header, corner)
     waves = bench.run(deck, corner.folder / "macro", "macro", timeout_s=RECORD_MINUTES * 60)
 

@@ -85,12 +85,21 @@ def slice_blocks(text):
         undefined = sorted(name for name in calls if name.startswith("tcam_") and name not in cells)
         if undefined:
             raise NetlistError(f"{CELL} calls " + ", ".join(undefined) + ", which the netlist lacks")
-        return slice.Blocks(slice.DRAWN_CHANNEL.schematics, ".")
+        return slice.Blocks(lacking(cells), ".")
 
     nets = {word for words in body for word in words[1:] if "=" not in word}
     flat = [f"{search.SA_INSTANCE}{slice.DRAWN_CHANNEL.joint}{side}" for side in search.SA_SIDES]
     missing = [net for net in flat if net not in nets]
     if missing:
         raise NetlistError(f"{CELL} neither calls tcam_sa nor has the latch's nets " + ", ".join(missing))
-    lacking = tuple(name for name in slice.DRAWN_CHANNEL.schematics if Path(name).stem not in cells)
-    return slice.Blocks(lacking, slice.DRAWN_CHANNEL.joint)
+    return slice.Blocks(lacking(cells), slice.DRAWN_CHANNEL.joint)
+
+
+def lacking(cells):
+    """The slice's other schematics that the netlist does not define itself."""
+    return tuple(name for name in slice.DRAWN_CHANNEL.schematics if Path(name).stem not in cells)
+
+
+def corner_blocks(corner):
+    """The slice's Blocks for the corner's netlist."""
+    return slice_blocks(corner.netlist.read_text())

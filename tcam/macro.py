@@ -58,6 +58,7 @@ class MacroRun:
     storage: dict = None         # {row: (data, care)} set by .ic instead of written
     codes: list = None           # trim code of each cycle, stepped in the precharge before it
     vrefs: list = None           # VREF of each cycle, stepped likewise
+    joint: str = "."             # '_' where the channel is a flat extraction
 
     def deck(self, header, corner):
         clock = bench.Clock(self.period, start=SETTLE)
@@ -97,7 +98,7 @@ class MacroRun:
         saves = (["v(clk)", "v(vref)", "v(xdut.vbp)"] + [f"v({name})" for name in outputs]
                  + [f"i(vm_{b})" for b in BRANCHES])
         for row in range(ROWS):
-            saves += [f"v(xdut.flag_{row})"] + search.side_probes(f"xdut.xch{row}")
+            saves += [f"v(xdut.flag_{row})"] + search.side_probes(f"xdut.xch{row}", self.joint)
         includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
                                                   bench.CIRCUIT / "tcam16x16.sp"]
         deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
@@ -133,7 +134,7 @@ def wrong_flags(waves, clock, cycles, vdd):
     return wrong
 
 
-def search_delays(waves, clock, cycles, vdd, period):
+def search_delays(waves, clock, cycles, vdd, period, joint="."):
     """Latched-decision delay of every word (and the replica) in every search."""
     delays = []
     for index, cycle in enumerate(cycles):
@@ -141,7 +142,7 @@ def search_delays(waves, clock, cycles, vdd, period):
             continue
         for row in list(range(WORDS)) + [REPLICA]:
             decided = search.channel_decision(waves, f"xdut.xch{row}", f"v(xdut.flag_{row})", vdd,
-                                              clock.rise(index) - period / 4, period)
+                                              clock.rise(index) - period / 4, period, joint=joint)
             delays.append((index, row, decided.delay))
     return delays
 

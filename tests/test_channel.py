@@ -132,3 +132,11 @@ def test_bench_fails_outside_signoff_and_on_a_garbled_netlist(tmp_path):
     done = subprocess.run([sys.executable, str(script)], env=environ, capture_output=True, text=True)
     assert done.returncode != 0 and "xsa_mb" in done.stderr and not done.stdout
     assert not list(tmp_path.glob("*/*.sp"))
+
+
+def test_whole_schematic_library_adds_no_schematic():
+    names = ["tcam_cell", "tcam_wdrv", "tcam_wldrv", "tcam_sldrv", "tcam_src", "tcam_bias",
+             "tcam_sa", "tcam_channel", "tcam_segen"]
+    text = "\n".join((bench.CIRCUIT / f"{name}.sp").read_text() for name in names)
+    blocks = channel.slice_blocks(text)
+    assert blocks == slice.SCHEMATIC
