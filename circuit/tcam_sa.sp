@@ -48,7 +48,7 @@ xmsp1 fs1  clr  vdd  vdd sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.6
 xmsp3 flag qb   fs1  vdd sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ hold
 xmsn1 fn1  mb   vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ opens the hold-low path as mb falls
 xmsn2 flag qb   fn1  vss sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ series pull-down
-xmsn3 flag clr  vss  vss sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ clear: replica's stale flag gates the sources
+xmsn3 flag clr  vss  vss sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ clear: every flag starts the search at 0
 
 * reset side: qb = nand(xb, flag)
 * qb rises at every clear after a match. Keep its device on xb small and

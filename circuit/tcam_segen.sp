@@ -90,18 +90,15 @@ xmc2n cc1  fb   vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68
 xmc3n clr  ccb  vss  vss sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ 18 latch clears plus wire
 xmc3p clr  ccb  vdd  vdd sg13_lv_pmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ clear rise starts the search
 
-* source enable: sen and not rflag
-* The replica's flag from the last search is still high when sen rises.
-* It is ignored until the detector fires (fb low), by which time the
-* clear has reset it, so the sources start without waiting for the clear.
-xmfn  rfb  rflag vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
-xmfp  rfb  rflag vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
-xms1p scb  sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ scb = not(sen and (fb or rfb))
-xms2p scb  fb   sc2  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ series pull-up: turn-off edge
-xms3p sc2  rfb  vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xms2p
+* source enable: sen and not fired
+* Stop the sources as the detector fires, not after the replica's flag.
+* srcon falls about 0.2 ns after se, once the latches have integrated, and
+* a line left floating then holds (a match) or falls (a miss). rflag is no
+* longer used here.
+xms1p scb  sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ scb = nand(sen, fb)
+xms2p scb  fb   vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ turn-off edge
 xms1n scb  sen  sc1  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ series pull-down: turn-on edge
-xms2n sc1  fb   vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ parallel pair under sen
-xms3n sc1  rfb  vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ as xms2n
+xms2n sc1  fb   vss  vss sg13_lv_nmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ as xms1n
 xms4n srcon scb vss  vss sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u $ 90 gates plus wire
 xms4p srcon scb vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ rising edge starts the sources
 

@@ -10,7 +10,7 @@ tcam_segen: control edges, reference step and detector delay on a replica ramp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param code=0
-.param vrefv=0.35
+.param vrefv=0.40
 .param tcyc=5n
 .option method=gear reltol=1e-4
 
@@ -53,6 +53,11 @@ cclr  clr   0 120f
 csrc  srcon 0 250f
 cpre  pre   0 60f
 
+* start from precharge
+* With the replica's flag driving nothing else, the operating point at sf
+* 1.08 V -40 C failed every stepping method without these hints.
+.nodeset v(srcon)=0 v(se)=0 v(clr)=0 v(xseg.fb)={vdd} v(xseg.scb)={vdd} v(xseg.z)=0
+
 .tran 5p 10.5n
 .control
 set noaskquit
@@ -66,11 +71,11 @@ let codes[0] = 0
 let codes[1] = 15
 let codes[2] = 0
 let codes[3] = 15
-let levels[0] = 0.35
-let levels[1] = 0.35
-let levels[2] = 0.15
-let levels[3] = 0.15
-set tags = ( code0_vref350 code15_vref350 code0_vref150 code15_vref150 )
+let levels[0] = 0.40
+let levels[1] = 0.40
+let levels[2] = 0.20
+let levels[3] = 0.20
+set tags = ( code0_vref400 code15_vref400 code0_vref200 code15_vref200 )
 let fails = 0
 let k = 0
 while k < 4

@@ -26,6 +26,10 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Sense enable step set by device thresholds.** A step made by a skewed comparator moved with process and temperature, so the matched lines' margin at SE moved with it. Fix: the step is a capacitive divider of MIM plates kicked by a full-swing edge after the reference is sampled (dSE = VDD Ck/(Ck+Cp), 33 mV at 1.2 V in the segen block bench), and the detector compares the replica line with the sampled, stepped reference through two matched inverters, so their own thresholds cancel.
 
+**Sources held on long after SE.** srcon waited for the replica's own flag, so all 18 sources ran 0.56 ns (typical) to 0.95 ns (ss 1.08 V -40 C) past SE, charging matched lines to about 1.1 V and feeding every mismatched stack: about 0.36 pC a search at typical. Fix: srcon is SEN and not fired, so it falls 0.13 to 0.28 ns after SE, once the latches have integrated; a line left floating then holds (match) or falls (miss). In the power_ref block bench the channels' charge fell from 3.59 to 3.23 pC a search at typical, with the trim window, margins and decision times unchanged within 2 ps at the five corners.
+
+**Operating point of the segen bench at sf 1.08 V -40 C.** With the replica flag's inverter removed from the source enable, the bench's case at code 0 and VREF 0.20 V failed every stepping method. Fix: the bench starts from the precharge state with a .nodeset on srcon, se, clr, fb, scb and z. The bench's checks printed ok = 1 although the case had stopped, because a stopped analysis inside a control loop leaves ngspice's exit code at 0: benches/blocks/run now fails on ngspice's problem lines, as the command benches do.
+
 ## 4. Whole macro
 
 **Run time.** The first whole-macro run used gear integration with reltol 1e-4 and a start with uic: the bias decoupling took most of the run to settle, and one run took over 25 minutes. Fixes: the run starts from the operating point with the stored words set by .ic where a bench does not write them (power), and 4 ns of settling before the first edge. Measured figures are in the README.
