@@ -71,8 +71,8 @@ xrin  run  runb vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68
 xrip  run  runb vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ minimum, balanced
 
 * first logic gate
-xzp   z    y3   vdd  vdd sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ skewed high: z's rise is timed
-xzn   z    y3   vss  vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ reset edge
+xzp   z    y3   vdd  vdd sg13_lv_pmos w=5u   l=0.13u as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ skewed high: z's rise is timed; wider gains little, y3 is its load
+xzn   z    y3   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum: less fight for xzp as y3 falls
 xzf   y3   z    zf   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ positive feedback: z's rise pulls y3 down and holds it
 xzg   zf   en   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ feedback released with the enable, so xa3u resets y3
 

@@ -62,7 +62,7 @@ cpre  pre   0 60f
 .control
 set noaskquit
 set num_threads=1
-save v(vdd) v(clk) v(sen) v(se) v(clr) v(srcon) v(pre) v(vref) v(rml) v(mlm) v(rflag) v(flagm) v(xseg.x) i(vdds)
+save v(vdd) v(clk) v(sen) v(se) v(clr) v(srcon) v(pre) v(vref) v(rml) v(mlm) v(rflag) v(flagm) v(xseg.x) v(xseg.z) i(vdds)
 
 * cases: slowest and fastest code, at vref and at the miss search's level
 let codes = vector(4)
@@ -123,6 +123,7 @@ while k < 4
   let tc1 = tc0 + 5e-9
   meas tran vrefmax max v(vref) from=$&tc0 to=$&tc1
   meas tran vrefmin min v(vref) from=$&tc0 to=$&tc1
+  meas tran zpeak max v(xseg.z) from=$&tsen to=$&tvref
 
   let dse_mv = (vthk - vref0)*1000
   let slope_v_per_ns = (vb - va)/100e-3
@@ -134,6 +135,7 @@ while k < 4
   let sen_to_replica_flag_ps = (tflr - tsen)*1e12
   let replica_lag_ps = (tvref - tvrefm)*1e12
   let vref_swing_mv = (vrefmax - vrefmin)*1000
+  let z_before_vref_mv = zpeak*1000
   echo "dse_mv_$tag = $&dse_mv"
   echo "slope_v_per_ns_$tag = $&slope_v_per_ns"
   echo "detector_ps_$tag = $&detector_ps"
@@ -144,8 +146,17 @@ while k < 4
   echo "sen_to_replica_flag_ps_$tag = $&sen_to_replica_flag_ps"
   echo "replica_lag_ps_$tag = $&replica_lag_ps"
   echo "vref_swing_mv_$tag = $&vref_swing_mv"
+  echo "z_before_vref_mv_$tag = $&z_before_vref_mv"
   if se_after_vref_ps < 0
     echo "se fired before the replica line passed vref: $tag"
+    let fails = fails + 1
+  end
+
+  * the enable race
+  * At the enable y2 falls from vdd while y3 is released; a third stage
+  * stronger than the second lets y3 fall first and fires z at the enable.
+  if zpeak > 0.25*v(vdd)[1]
+    echo "z rose before the replica line passed vref: $tag"
     let fails = fails + 1
   end
 

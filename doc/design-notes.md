@@ -30,6 +30,10 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Operating point of the segen bench at sf 1.08 V -40 C.** With the replica flag's inverter removed from the source enable, the bench's case at code 0 and VREF 0.20 V failed every stepping method. Fix: the bench starts from the precharge state with a .nodeset on srcon, se, clr, fb, scb and z. The bench's checks printed ok = 1 although the case had stopped, because a stopped analysis inside a control loop leaves ngspice's exit code at 0: benches/blocks/run now fails on ngspice's problem lines, as the command benches do.
 
+**Third stage fired at the enable.** Doubling only the detector's third stage made z fire at the enable, long before the crossing, at typical and at both ss corners: at the enable y2 must fall from VDD through the second stage's load while y3 is released, and a third stage stronger than the second let y3 fall first. Fix: that sizing was not kept, and the segen bench prints z's peak before the replica line reaches VREF and fails above VDD/4.
+
+**Detector delay set by the stages' loads, not their gain (open).** Doubling the second and third stages saved 25 ps at ss and cost 0.1 to 0.24 pC a search; a stronger feedback at z made it slower. At ss 1.08 V 85 C the three stages lag x by about 70, 70 and 40 ps, z then takes about 130 ps while its PMOS is weakly driven, and fb and SE about 60 ps each. Kept: a wider z pull-up (5 um) and a narrower pull-down (0.5 um), 11 to 17 ps faster at every corner (detector 386 ps at ss 1.08 V 85 C, 338 ps at ss 1.08 V -40 C, code 0). The 0.25 ns aimed at needs another structure, for example regeneration in the last stage or fewer stages between x and z.
+
 ## 4. Whole macro
 
 **Run time.** The first whole-macro run used gear integration with reltol 1e-4 and a start with uic: the bias decoupling took most of the run to settle, and one run took over 25 minutes. Fixes: the run starts from the operating point with the stored words set by .ic where a bench does not write them (power), and 4 ns of settling before the first edge. Measured figures are in the README.
