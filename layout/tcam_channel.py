@@ -15,6 +15,26 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 CELL = "tcam_channel"
 PORTS = "ml vbp vbc srcon pre t0 t1 t2 t3 vref se clr flag vdd vss".split()
 
+# Latch nodes and the match line keep a free column either side of their
+# risers, so that both sides of the latch see the same neighbours.
+QUIET = {"ml", "vref", "dn", "dp", "tail", "mb", "xb", "sm", "sx"}
+
+# The latch's two sides are drawn as mirror images about the cell's middle
+# line, left net first, so that neither side carries more wire.
+PAIRS = {"mb": "xb", "dp": "dn", "sm": "sx", "fn1": "qr1"}
+
+# Nets that move while the latch decides; their tracks in the latch rows run
+# the same length either side of the middle line.
+AGGRESSORS = {"se", "seb", "sek", "tail", "ml", "vref"}
+
+# The latch inputs are packed as a pair between vss shields: the clock
+# tracks would otherwise kick vref, which all channels share.
+INPUTS = {"vref": "ml"}
+
+# Clock risers that pass the latch rows go up beside the latch, clear of its
+# tracks.
+OUTSIDE = {"se", "seb", "sek"}
+
 # layers (GDS layer, datatype)
 ACTIV = (1, 0)
 POLY = (5, 0)
@@ -83,6 +103,7 @@ class Row:
     y: int = 0
     x: list = field(default_factory=list)
     ties: list = field(default_factory=list)
+    mirrored: bool = False
 
     @property
     def height(self):
@@ -136,36 +157,58 @@ def rows():
         pmos("xmc", 4000, 130, "sc ml", "vbc"),
     ])
     units = [unit_row(index, plan) for index, plan in enumerate(UNIT_PLAN)]
-    # input pair interdigitated ABBA around the shared tail
-    latch_front = Row("pmos", [
-        pmos("xmt", 4000, 130, "tail vdd tail", "seb seb"),
-        pmos("xmi", 2000, 130, "dn tail dp tail dn", "ml vref vref ml"),
-        pmos("xmsp2", 4000, 130, "flag vdd", "mb"),
-        pmos("xmrd", 3500, 130, "vdd vdd", "xb"),
-    ])
-    latch_p = Row("pmos", [
-        pmos("xmcp", 750, 130, "seb vdd", "se"),
-        pmos("xmkp", 1000, 130, "sek vdd", "se"),
-        pmos("xmd", 2000, 130, "sek sek sek", "ml vref"),
-        pmos("xmh", 300, 130, "mb vdd xb", "dp dn"),
-        pmos("xmlp", 500, 130, "mb vdd xb", "xb mb"),
-        pmos("xmeq", 300, 130, "sm sx", "se"),
-        pmos("xmsp13", 1000, 130, "vdd fs1 flag", "clr qb"),
-        pmos("xmrp", 500, 130, "vdd qb vdd", "xb flag"),
-    ])
-    latch_n = Row("nmos", [
-        nmos("xmcn", 4000, 130, "seb vss", "se"),
+
+    # sense enable inverters and line discharge
+    clock_n = Row("nmos", [
         nmos("xmkn", 1000, 130, "sek vss", "se"),
-        nmos("xmr", 300, 130, "dn vss dp", "seb seb"),
-        nmos("xmlnm", 2000, 130, "sm mb", "xb"),
-        nmos("xmlnx", 2000, 130, "xb sx", "mb"),
-        nmos("xmim", 1500, 130, "sm vss sx", "dp dn"),
-        nmos("xmsrn1", 500, 130, "fn1 vss qr1", "mb xb"),
+        nmos("xmcn", 2000, 130, "seb vss seb", "se se"),
+        nmos("xmp", 500, 130, "vss ml", "pre"),
+    ])
+
+    # integrator, kickback dummies and tail switch
+    # The input pair is interdigitated as two mirrored halves, each one vref
+    # and one ml finger, so that dp and dn see the same diffusion and wire.
+    integrator = Row("pmos", mirrored=True, devices=[
+        pmos("xmcp", 750, 130, "seb vdd", "se"),
+        pmos("xmdp", 2000, 130, "sek sek", "vref"),
+        pmos("xmtl", 2000, 130, "vdd tail vdd", "seb seb"),
+        pmos("xmil", 2000, 130, "dp tail dn", "vref ml"),
+        pmos("xmir", 2000, 130, "dp tail dn", "vref ml"),
+        pmos("xmtr", 2000, 130, "vdd tail vdd", "seb seb"),
+        pmos("xmdn", 2000, 130, "sek sek", "ml"),
+        pmos("xmkp", 1000, 130, "vdd sek", "se"),
+    ])
+
+    # latch core, mb side left and xb side right
+    core_n = Row("nmos", mirrored=True, devices=[
+        nmos("xmrp", 300, 130, "dp vss", "seb"),
+        nmos("xmim", 750, 130, "vss sm vss", "dp dp"),
+        nmos("xmsn1", 500, 130, "fn1 vss", "mb"),
+        nmos("xmlnm", 1000, 130, "sm mb sm", "xb xb"),
+        nmos("xmlnx", 1000, 130, "sx xb sx", "mb mb"),
+        nmos("xmrn1", 500, 130, "vss qr1", "xb"),
+        nmos("xmix", 750, 130, "vss sx vss", "dn dn"),
+        nmos("xmrn", 300, 130, "vss dn", "seb"),
+    ])
+    # xmrd and xmrp12 on xb face xmsp2 and xmsp13 on mb
+    core_p = Row("pmos", mirrored=True, devices=[
+        pmos("xmsp13", 1000, 130, "vdd fs1 flag", "clr qb"),
+        pmos("xmsp2", 2000, 130, "vdd flag vdd", "mb mb"),
+        pmos("xmhm", 300, 130, "vdd mb", "dp"),
+        pmos("xmlpm", 500, 130, "mb vdd", "xb"),
+        pmos("xmeq", 300, 130, "sm sx", "se"),
+        pmos("xmlpx", 500, 130, "vdd xb", "mb"),
+        pmos("xmhx", 300, 130, "xb vdd", "dn"),
+        pmos("xmrd", 1750, 130, "vdd vdd vdd", "xb xb"),
+        pmos("xmrp12", 500, 130, "vdd qb vdd", "xb flag"),
+    ])
+
+    # flag latch pull-down
+    flag_n = Row("nmos", [
         nmos("xmsn23", 1000, 130, "fn1 flag vss", "qb clr"),
         nmos("xmrn2", 1000, 130, "qb qr1", "flag"),
-        nmos("xmp", 500, 130, "ml vss", "pre"),
     ])
-    return [source_logic_n, source_logic_p, *units, switches, latch_front, latch_p, latch_n]
+    return [source_logic_n, source_logic_p, *units, switches, clock_n, integrator, core_n, core_p, flag_n]
 
 
 class Drawing:
@@ -203,8 +246,9 @@ class Drawing:
 class Zone:
     """Metal2 tracks of one row side, packed left edge first."""
 
-    def __init__(self, side):
+    def __init__(self, side, mirrored=False):
         self.side = side
+        self.mirrored = mirrored
         self.points = {}
         self.levels = {}
 
@@ -231,6 +275,69 @@ class Zone:
             self.levels[net] = level
         return len(ends)
 
+    def pack_mirrored(self, extra, axis, crossings, shield_x):
+        """Pack a latch zone so that each pair sees the same neighbours.
+
+        Aggressors run the same length either side of the axis. A pair
+        whose tracks overlap takes two adjacent levels, with two levels
+        either side kept free over both, so that each side has only the
+        other near it; the inputs have instead one vss shield either side,
+        run on to the vss riser at shield_x. Which side is lower alternates
+        from one crossing of the pair to the next, counted in crossings.
+        Pairs go in first, nearest the row.
+        """
+        self.spans = {net: self.span(net, extra.get(net, [])) for net in self.points}
+        for net, (low, high) in self.spans.items():
+            if net in AGGRESSORS:
+                self.spans[net] = (min(low, 2 * axis - high), max(high, 2 * axis - low))
+        units = [[left, right] for left, right in {**PAIRS, **INPUTS}.items() if left in self.spans and right in self.spans]
+        paired = {net for unit in units for net in unit}
+        units += [[net] for net in self.spans if net not in paired]
+        self.shields = []
+        taken = {}
+
+        def free(level, low, high):
+            return level < 0 or all(high + TRACK_SPACE <= other_low or low >= other_high + TRACK_SPACE
+                                    for other_low, other_high in taken.get(level, []))
+
+        used = 0
+        for unit in sorted(units, key=lambda unit: (len(unit) == 1, min(self.spans[net] for net in unit))):
+            spans = [self.spans[net] for net in unit]
+            level = 0
+            if len(unit) == 1 or free_apart(*spans):
+                while not all(free(level, *span) for span in spans):
+                    level += 1
+                placed = [(net, level) for net in unit]
+            else:
+                crossings[unit[0]] = crossings.get(unit[0], 0) + 1
+                if crossings[unit[0]] % 2 == 0:
+                    unit.reverse()
+                    spans.reverse()
+                shielded = unit[0] in INPUTS or unit[1] in INPUTS
+                cover = (min(spans[0][0], spans[1][0]), max(spans[0][1], spans[1][1]))
+                if shielded:
+                    cover = (min(cover[0], shield_x - HALF_PAD), max(cover[1], shield_x + HALF_PAD))
+                guards = (-1, 2) if shielded else (-2, -1, 2, 3)
+                level = int(shielded)
+                while not (free(level, *spans[0]) and free(level + 1, *spans[1])
+                           and all(free(level + guard, *cover) for guard in guards)):
+                    level += 1
+                placed = [(unit[0], level), (unit[1], level + 1)]
+                for guard in [level + guard for guard in guards if level + guard >= 0]:
+                    taken.setdefault(guard, []).append(cover)
+                    if shielded:
+                        self.shields.append((guard, *cover))
+                used = max(used, level + guards[-1] + 1)
+            for net, at in placed:
+                taken.setdefault(at, []).append(self.spans[net])
+                self.levels[net] = at
+                used = max(used, at + 1)
+        return used
+
+
+def free_apart(first, second):
+    return first[1] + TRACK_SPACE <= second[0] or second[1] + TRACK_SPACE <= first[0]
+
 
 def place(all_rows):
     """x of each device and tie, each row centred on the widest."""
@@ -253,7 +360,7 @@ def connect(all_rows):
     """The zones of each row: source/drain above, gates below."""
     zones = []
     for row in all_rows:
-        gate, drain = Zone("gate"), Zone("drain")
+        gate, drain = Zone("gate", row.mirrored), Zone("drain", row.mirrored)
         tie = "vdd" if row.kind == "pmos" else "vss"
         for x in row.ties:
             drain.add(tie, x + TIE_WIDTH // 2, row.height)
@@ -280,30 +387,74 @@ def main(path):
         for net in zone.points:
             reach.setdefault(net, []).append(index)
     risen = {net: spans for net, spans in reach.items() if len(spans) > 1 or net in PORTS}
-    columns = list(range(ring_right - RING_CLEARANCE // 2, ring_left + RING_WIDTH + RING_CLEARANCE // 2, -TRACK))
+    core = next(row for row in all_rows if row.mirrored)
+    axis = (core.ties[0] + core.ties[1] + TIE_WIDTH) // 10 * 5
+    first, last = ring_left + RING_WIDTH + RING_CLEARANCE // 2, ring_right - RING_CLEARANCE // 2
+    columns = sorted(axis + sign * (TRACK // 2 + k * TRACK) for sign in (-1, 1) for k in range(60)
+                     if first <= axis + sign * (TRACK // 2 + k * TRACK) <= last)
     taken = {column: [] for column in columns}
     riser_x = {}
 
     def centre(net):
         return statistics.median(x for index in reach[net] for x, _ in zones[index].points[net])
 
-    for net in sorted(risen, key=lambda net: (-(max(risen[net]) - min(risen[net])), net)):
+    def apart(low, high, others, margin):
+        return all(high + margin <= other_low or low >= other_high + margin for other_low, other_high, _ in others)
+
+    def fits(column, net, low, high):
+        if not apart(low, high, taken[column], 2):
+            return False
+        beside = [other for side in (column - TRACK, column + TRACK) for other in taken.get(side, [])
+                  if net in QUIET or other[2] in QUIET]
+        return apart(low, high, beside, 1)
+
+    # latch pairs first, then the longest risers
+    mirrored = {right: left for left, right in PAIRS.items()}
+    for net in sorted(risen, key=lambda net: (net not in PAIRS, -(max(risen[net]) - min(risen[net])), net)):
+        if net in riser_x:
+            continue
         low, high = min(risen[net]), max(risen[net])
-        free = [column for column in columns if all(high + 2 <= other_low or low >= other_high + 2 for other_low, other_high in taken[column])]
-        if not free:
-            raise SystemExit(f"no free riser column for {net}")
-        column = min(free, key=lambda column: abs(column - centre(net)))
-        taken[column].append((low, high))
+        if net in PAIRS or net in mirrored:
+            left = net if net in PAIRS else mirrored[net]
+            right = PAIRS[left]
+            span = (min(risen[left] + risen[right]), max(risen[left] + risen[right]))
+            free = [column for column in columns if column < axis - TRACK and fits(column, left, *span)
+                    and fits(2 * axis - column, right, *span)]
+            if not free:
+                raise SystemExit(f"no free mirrored riser columns for {left} and {right}")
+            column = min(free, key=lambda column: abs(column - centre(left)) + abs(2 * axis - column - centre(right)))
+            for name, x in ((left, column), (right, 2 * axis - column)):
+                taken[x].append((*span, name))
+                riser_x[name] = x
+            continue
+        if net in OUTSIDE:
+            latch = [x for pair in PAIRS.items() for name in pair for index in reach[name]
+                     for x, _ in zones[index].points[name]] + [riser_x[name] for pair in PAIRS.items() for name in pair]
+            free = [column for column in columns if not min(latch) - TRACK <= column <= max(latch) + TRACK
+                    and fits(column, net, low, high)]
+            if not free:
+                raise SystemExit(f"no free riser column beside the latch for {net}")
+            column = min(free, key=lambda column: abs(column - axis))
+        else:
+            free = [column for column in columns if fits(column, net, low, high)]
+            if not free:
+                raise SystemExit(f"no free riser column for {net}")
+            column = min(free, key=lambda column: abs(column - centre(net)))
+        taken[column].append((low, high, net))
         riser_x[net] = column
 
     # vss tracks also reach the guard ring on the left
     ring_x = ring_left + RING_WIDTH // 2
     levels = []
+    crossings = {}
     for zone in zones:
         extra = {net: [riser_x[net]] for net in zone.points if net in riser_x}
         if "vss" in zone.points:
             extra.setdefault("vss", []).append(ring_x)
-        levels.append(zone.pack(extra))
+        if zone.mirrored:
+            levels.append(zone.pack_mirrored(extra, axis, crossings, riser_x["vss"]))
+        else:
+            levels.append(zone.pack(extra))
 
     # rows upward, each above the last one's tracks and stripes
     floor = 0
@@ -314,8 +465,10 @@ def main(path):
         floor = max(drain_top + ZONE_GAP, row.y + row.height + METAL1_SPACE + HALF_PAD)
 
     def track_y(index, net):
+        return level_y(index, zones[index].levels[net])
+
+    def level_y(index, level):
         row = all_rows[index // 2]
-        level = zones[index].levels[net]
         if zones[index].side == "gate":
             return row.y - GATE_FIRST - level * TRACK
         return row.y + SD_FIRST + level * TRACK
@@ -348,6 +501,10 @@ def main(path):
             drawing.box(METAL2, low, ty - 100, high, ty + 100)
             if net == "vss":
                 drawing.box(VIA1, ring_x - 95, ty - 95, ring_x + 95, ty + 95)
+        for level, low, high in getattr(zone, "shields", []):
+            ty = level_y(index, level)
+            drawing.box(METAL2, low, ty - 100, high, ty + 100)
+            drawing.box(VIA2, riser_x["vss"] - 95, ty - 95, riser_x["vss"] + 95, ty + 95)
 
     # risers and port labels
     for net, x in riser_x.items():

@@ -77,3 +77,11 @@ Each entry is a design failure met while building the macro, with its cause and 
 **Windows cut off at code 0.** With the faster detector and capture, every die's timing edge at 1.08 V 85 C fell below code 0, and its window was set by the miss step alone: in the first sign-off run of this design, mismatch samples trimmed to windows of 0 to 1 codes (ss 1.08 V 85 C, ss 1.08 V -40 C and ff 1.32 V 85 C, samples 1 and 2), and sample 2 at ss -40 C read one wrong flag at its code 0, where the cold search is slowest. Fix: VREF raised from 0.35 V to 0.40 V, the top of the plan's range. The miss step then runs at 0.20 V, which lifts the window's top edge by about 50 mV / (R_stack I_unit), seven codes at ss, while a matched line needs 12% longer to reach VREF + dSE. On those two samples the windows became 0 to 11 (ff) and 1 to 9 (ss -40 C), the codes 5, the margins 256 and 258 mV, with no wrong flag (trim bench, run outside the sign-off on the same dies). The cold timing slack at the tester's code is 9 ps there, against the 0.15 ns aimed at.
 
 **The whole macro at ss 1.08 V -40 C ran too long.** At the other four corners the macro's 24 cycles take 18 to 23 CPU-minutes (70 to 85 ms per iteration, about 650 iterations a cycle); at ss 1.08 V -40 C the run had not finished after 44 CPU-minutes, on the first cut as on this design. Run without batch mode, which prints the transient's progress, the deck had not begun its transient after 17 CPU-minutes: the time went to the operating point, inside one routine of the sparse solver (a sampling profile), not to device evaluation. The same deck at 85 C solved its operating point in 95 s. At -40 C the conductance of nodes between off devices (latch tails, stack nodes) falls below ngspice's pivot tolerance of 1e-13 S, and the solver kept reordering the matrix. Fix: pivtol 1e-18 in every deck's options. The operating point then takes 45 s at -40 C (a 1 pS shunt on every node, rshunt 1e12, gave the same, but changes the circuit), and the whole macro at ss 1.08 V -40 C ran in 19.8 CPU-minutes (16,130 iterations at 70.7 ms) with 0 wrong flags and a search delay of 2.235 ns (signoff sim of commit 1a856eb with the pivot tolerance of commit 1f11f88).
+
+## 8. Drawn channel
+
+**The drawn latch too slow at ss 1.08 V -40 C.** With the extracted channel in every row of the trim slice (channel bench), the plain die read 3 wrong flags at the tester's code at ss 1.08 V -40 C, with the latest decision 0.08 to 0.20 ns past the capture's deadline, where the schematic had 0.158 ns to spare. After SE the matched side of the latch fell in 426 ps against 273 ps on the schematic. The cause was wiring on the latch's own nodes: 12 to 13 fF on mb and xb and 7 to 9 fF on dn and dp, because the latch's devices were spread over three rows and mb and xb ran on 14 um Metal3 risers in adjacent columns. The extraction with its wiring capacitance removed was faster than the schematic (0.248 ns of slack), so the devices were not the cause. Fix: the latch redrawn as two short core rows and an integrator row, mirrored about the cell's middle, with the pairs' risers placed first and free columns beside them: mb 5.7 fF, xb 6.1 fF, dn 3.9 fF, dp 4.0 fF. The plain die then read no wrong flag, with 0.010 ns of slack at ss 1.08 V -40 C (channel bench, by hand, on the layout of this commit).
+
+**A compact latch with an offset.** The first compact drawing moved the miss guard's trip by -35 mV and shrank the tester's window to 1 to 4 codes: dp coupled 1.11 fF to the tail against 0.48 fF on dn, and mb coupled to se and seb. Fix: mirrored rows, clock and input tracks of equal length on both sides, alternating levels where a pair's tracks cross, and VREF and ML between VSS shields.
+
+**Trip points coarser on the drawn channel at -40 C (open).** Near its trip point the drawn latch sets its flag after CLK fall, while the bisection's current already runs, so a step comes out partial or reversed; the trip points still straddle, within about 5 mV instead of 1.25 mV.
