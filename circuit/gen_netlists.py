@@ -23,7 +23,6 @@ RESERVED = 16
 REPLICA = 17
 CELL_WIDTH_UM = 4.0       # along the match line
 CELL_HEIGHT_UM = 3.6      # along the bit and search lines
-CHANNEL_WIDTH_UM = 12.0   # sense channel beside each row
 M1_FF_PER_UM = 0.25       # 0.3 um spacing with crossings (tech LEF, OpenRCX nominal)
 M2_FF_PER_UM = 0.24       # 0.42 um spacing over Metal1
 

@@ -53,12 +53,21 @@ xcc   pl   x    cap_cmim w=6u   l=6u     $ Cc 55 fF: vdd Ck / Cc is 42 mV at 1.0
 xck   kick x    cap_cmim w=1.14u l=1.14u $ Ck 2.1 fF, the smallest MIM plate
 xaz   x    az   y    vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ its injection lowers x, so the detector fires late
 xa1p  y    x    vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ input device
-xa1n  y    vdd  vss  vss sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ triode load: gain 2.5, diode point 0.3 V at ss
+xa1n  y    lo   vss  vss sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ triode load: gain 2.5, diode point 0.3 V at ss; lo is vdd until the firing
 xa2p  y2   y    vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ as xa1p: rests near its diode point too
 xa2n  y2   run  vss  vss sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ as xa1n, on from the enable to the firing
 xa3p  y3   y2   vdd  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ twice xa1p: drives the first logic gate
 xa3n  y3   run  vss  vss sg13_lv_nmos w=0.6u l=0.3u  as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ twice xa1n, as xa2n
 xa3u  y3   en   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ holds y3 high, not fired, until the enable
+
+* first stage off from the firing to the precharge
+* lo takes the first stage's load off once se is up, and puts it back as
+* sen falls, before the auto-zero closes: y then returns to its diode
+* point with the plate back on vref, so x keeps its charge.
+xlp1  lo   sen  vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ lo = nand(sen, se)
+xlp2  lo   se   vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ as xlp1
+xln1  lo   sen  ls   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum, edge not timed
+xln2  ls   se   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
 
 * enable, and the later stages' loads from the enable to the firing
 xenn  en   enb  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ minimum
@@ -78,8 +87,8 @@ xzg   zf   en   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68
 
 * sense enable buffer
 xmi2n fb   z    vss  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ fb's falling edge is timed
-xmi2p fb   z    vdd  vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ reset edge
-xmi3n se   fb   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ reset edge
+xmi2p fb   z    vdd  vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ reset edge, not timed: a light load for z's rise
+xmi3n se   fb   vss  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ reset edge, not timed: a light load for fb's fall
 xmi3p se   fb   vdd  vdd sg13_lv_pmos w=32u  l=0.13u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u $ rising edge clocks 18 latches: 0.2 pF in 60 ps at 1.08 V
 
 * clear: sen and not fired

@@ -34,6 +34,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Detector delay set by the stages' loads, not their gain (open).** Doubling the second and third stages saved 25 ps at ss and cost 0.1 to 0.24 pC a search; a stronger feedback at z made it slower. At ss 1.08 V 85 C the three stages lag x by about 70, 70 and 40 ps, z then takes about 130 ps while its PMOS is weakly driven, and fb and SE about 60 ps each. Kept: a wider z pull-up (5 um) and a narrower pull-down (0.5 um), 11 to 17 ps faster at every corner (detector 386 ps at ss 1.08 V 85 C, 338 ps at ss 1.08 V -40 C, code 0). The 0.25 ns aimed at needs another structure, for example regeneration in the last stage or fewer stages between x and z.
 
+**Third stage's load switched by a detector on y.** Gating the detector's third-stage load with 'run and y low' cut that stage's charge from 196 to 34 fC a search at typical, but slowed the detector by 37 ps at typical and 75 ps at ss 1.08 V 85 C, because y falls below VDD - |Vtp| only about 0.25 ns before the crossing at ss. An NMOS-input third stage on a reset second stage never fired: the second stage's triode load holds y2 to about 0.8 V at 1.08 V. Neither was kept. Kept: the first stage's load off from SE until SEN falls (16 fC a search), and the buffers' untimed reset edges narrowed, which also made the detector 12 to 19 ps faster (segen's charge 1.807 to 1.763 pC a search at typical; detector 367 ps at ss 1.08 V 85 C and 321 ps at ss 1.08 V -40 C, code 0).
+
 ## 4. Whole macro
 
 **Run time.** The first whole-macro run used gear integration with reltol 1e-4 and a start with uic: the bias decoupling took most of the run to settle, and one run took over 25 minutes. Fixes: the run starts from the operating point with the stored words set by .ic where a bench does not write them (power), and 4 ns of settling before the first edge. Measured figures are in the README.
