@@ -46,7 +46,7 @@ module tcam_seq (
   sg13g2_lgcp_1 write_gate   (.GCLK(write_gclk), .CLK(CLK), .GATE(write_ok));
   sg13g2_buf_8  write_buffer (.X(WCLK), .A(write_gclk));
 
-  // inverted clock for key latches and flag capture
+  // inverted clock for key latches, flag capture and valid bits
   logic clock_n;
   sg13g2_inv_4 clock_inverter (.Y(clock_n), .A(CLK));
 
@@ -83,45 +83,56 @@ module tcam_seq (
   end
 
   // command of this cycle
+  // Reset masks the search and the refusal here, so that no flop carries
+  // it to CLK fall.
   logic searching, refusing, writing, resetting;
   always_ff @(posedge CLK) begin
-    searching <= search_ok;
-    refusing  <= refused;
+    searching <= search_ok & RST_N;
+    refusing  <= refused & RST_N;
     writing   <= write_ok;
     resetting <= ~RST_N;
   end
 
   // valid bits
   // Updated at CLK fall, with the flags, so that MATCH gated by them after
-  // the flops holds for a whole cycle.
+  // the flops holds for a whole cycle. They change only in write and reset
+  // cycles, so a kit gate on the inverted clock pulses them in those alone.
+  logic        valid_load, valid_clock;
   logic [16:0] valid;
-  always_ff @(posedge clock_n) begin
-    if (resetting)    valid <= '0;
-    else if (writing) valid <= valid | SEL;
+  assign valid_load = writing | resetting;
+  sg13g2_lgcp_1 valid_gate (.GCLK(valid_clock), .CLK(clock_n), .GATE(valid_load));
+  always_ff @(posedge valid_clock) begin
+    if (resetting) valid <= '0;
+    else           valid <= valid | SEL;
   end
 
-  // flag capture at CLK fall
-  // FLAG and DONE reach their flops with no gate in between, so a decision
-  // needs only the flop's setup before CLK fall (0.19 ns in the slow
-  // Liberty); the command flops, valid bits and reset gate them after.
+  // flag capture just after CLK fall
+  // FLAG and DONE reach their flops with no gate in between. The channels'
+  // SR latches hold them until the next search's clear, so the flops are
+  // clocked a delay cell and a buffer after CLK fall (0.21 ns at ff 1.32 V
+  // -40 C, 0.47 ns at ss 1.08 V 85 C on transistors), more than their setup
+  // at every corner: a decision that lands by CLK fall is captured. The
+  // command flops and valid bits gate them after.
+  logic capture_delayed, capture_clock;
+  sg13g2_dlygate4sd1_1 capture_delay  (.X(capture_delayed), .A(clock_n));
+  sg13g2_buf_4         capture_buffer (.X(capture_clock), .A(capture_delayed));
   logic [16:0] flag_q;
-  logic        done_q, searched_q, refused_q, reset_q;
-  always_ff @(posedge clock_n) begin
+  logic        done_q, searched_q, refused_q;
+  always_ff @(posedge capture_clock) begin
     flag_q     <= FLAG;
     done_q     <= DONE;
     searched_q <= searching;
     refused_q  <= refusing;
-    reset_q    <= resetting;
   end
 
   // The gate that forms found cannot drive seventeen MATCH gates: at ss
   // 1.08 V 85 C on transistors MATCH rose 1.8 ns after CLK fall. A kit
   // buffer drives them.
   logic found, found_buffered;
-  assign found = searched_q & done_q & ~reset_q;
+  assign found = searched_q & done_q;
   sg13g2_buf_8 found_buffer (.X(found_buffered), .A(found));
   assign MATCH     = flag_q[15:0] & valid[15:0] & {16{found_buffered}};
   assign MATCH_RSV = flag_q[16] & valid[16] & found_buffered;
-  assign ERR       = ~reset_q & (refused_q | (searched_q & ~done_q));
+  assign ERR       = refused_q | (searched_q & ~done_q);
 
 endmodule

@@ -14,9 +14,11 @@ from dataclasses import dataclass
 from . import waveform as wf
 
 # A flag is read as the sequencer captures it if it is high this long before
-# CLK fall: FLAG and DONE go straight into their flops, whose setup in the
-# kit's slow Liberty (1.08 V, 125 C) is 0.19 ns.
-SETUP = 0.2e-9
+# CLK fall. FLAG and DONE go straight into flops clocked a delay cell and a
+# buffer after CLK fall (0.47 ns at ss 1.08 V 85 C on transistors), longer
+# than the flops' setup (0.19 ns in the kit's slow Liberty), so a decision
+# that lands by CLK fall is captured.
+SETUP = 0.0
 
 # the StrongARM inside each tcam_channel: both sides held high in reset
 SA_INSTANCE = "xsa"

@@ -45,8 +45,11 @@ def test_sides_in_either_order():
 
 
 def test_late_flag_misses_the_deadline():
-    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.45e-9), VDD, 0, 5e-9)
+    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.55e-9), VDD, 0, 5e-9)
     assert not got.match
+    assert got.delay == pytest.approx(1.0e-9, abs=2e-12)      # the flag's move after CLK fall is not its own
+    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.45e-9), VDD, 0, 5e-9)
+    assert got.match
     assert got.delay == pytest.approx(2.45e-9, abs=2e-12)
 
 
@@ -66,13 +69,13 @@ def test_undecided_latch_is_read_at_the_deadline_when_allowed():
     zero = np.zeros_like(TIME)
     got = search.decision(TIME, clock(), zero, zero, step(2.0e-9), VDD, 0, 5e-9, required=False)
     assert got.decided_at is None and got.match
-    assert got.deadline == pytest.approx(3.3e-9, abs=2e-12)
+    assert got.deadline == pytest.approx(3.5e-9, abs=2e-12)
 
 
-def test_flag_inside_the_capture_setup_is_too_late():
-    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.35e-9), VDD, 0, 5e-9)
+def test_flag_is_read_at_clock_fall():
+    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.52e-9), VDD, 0, 5e-9)
     assert not got.match
-    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.2e-9), VDD, 0, 5e-9)
+    got = search.decision(TIME, clock(), step(2.0e-9), np.zeros_like(TIME), step(3.47e-9), VDD, 0, 5e-9)
     assert got.match
 
 

@@ -169,7 +169,7 @@ def test_corner_searches_of_a_sample_and_of_a_plain_run():
 def test_bisection_reads_a_late_decision_as_the_step_does():
     clock = bench.Clock(slice.PERIOD, start=slice.SETTLE)
     time = np.linspace(0, 20e-9, 20001)
-    late = np.where(time > clock.fall(1) - 0.1e-9, 1.2, 0.0)          # after the capture's deadline
+    late = np.where(time > clock.fall(1) + 0.1e-9, 1.2, 0.0)          # after the capture's deadline
     after = np.where(time > clock.fall(1) + 0.5e-9, 1.2, 0.0)         # after the step has begun
     waves = {"time": time, "v(flag_a)": late, "v(flag_b)": after}
     assert slice.bisection_read(waves, clock, 1, "a", 1.2)

@@ -5,6 +5,7 @@
 * FLAG_0 and DONE high, cycle 4 idles. Expected: SEN on cycles 1 and 3 only,
 * WCLK and SEL_0 on cycle 2, MATCH_0 high and ERR low 2 ns after the third
 * fall, MATCH_0 low 2 ns after the fourth. clk_to_match is the outputs' delay.
+* KEY_1 moves while CLK is high in cycle 3, so KEYQ_1 follows at the fall.
 * Build the netlist first (make seq).
 
 * kit cells and netlist
@@ -24,6 +25,7 @@ Vwrite cmd_write 0 pwl(0 0 6n 0 6.05n 'vdd' 11n 'vdd' 11.05n 0)
 Vwdata wdata_0 0 'vdd'
 Vwcare wcare_0 0 'vdd'
 Vkey key_0 0 pwl(0 0 6n 0 6.05n 'vdd')
+Vkey1 key_1 0 pwl(0 0 13n 0 13.05n 'vdd')
 
 * core answer of the third cycle
 Vflag flag_0 0 pwl(0 0 13.5n 0 13.55n 'vdd')
@@ -31,7 +33,7 @@ Vdone done 0 pwl(0 0 13.5n 0 13.55n 'vdd')
 
 * sequencer, unused inputs grounded
 Xseq clk rst_n cmd_search cmd_write 0 0 0 0 0 wdata_0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wcare_0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 key_0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 flag_0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 key_0 key_1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 flag_0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 done sen wclk sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11
 + sel_12 sel_13 sel_14 sel_15 sel_16 wx_0 wx_1 wx_2 wx_3 wx_4 wx_5 wx_6 wx_7 wx_8 wx_9 wx_10
 + wx_11 wx_12 wx_13 wx_14 wx_15 wy_0 wy_1 wy_2 wy_3 wy_4 wy_5 wy_6 wy_7 wy_8 wy_9 wy_10 wy_11
@@ -58,9 +60,18 @@ Cwclk wclk 0 100f
 .meas tran match_0_under_reset find v(match_0) at=6n
 .meas tran match_0_idle find v(match_0) at=22n
 .meas tran clk_to_match trig v(clk) val='vdd/2' fall=3 targ v(match_0) val='vdd/2' rise=1
+.meas tran clk_fall_to_clock_n trig v(clk) val='vdd/2' fall=3 targ v(xseq.clock_n) val='vdd/2' rise=3
+.meas tran key_to_keyq trig v(key_0) val='vdd/2' rise=1 targ v(keyq_0) val='vdd/2' rise=1
+.meas tran clk_fall_to_keyq trig v(clk) val='vdd/2' fall=3 targ v(keyq_1) val='vdd/2' rise=1
 .meas tran sen_pulses_at_19n integ v(sen) from=0 to=19n
 
 .option method=gear reltol=1e-4
-.save v(clk) v(sen) v(wclk) v(sel_0) v(wx_0) v(keyq_0) v(match_0) v(err)
+.save v(clk) v(sen) v(wclk) v(sel_0) v(wx_0) v(key_0) v(keyq_0) v(keyq_1) v(match_0) v(err)
+.save v(xseq.clock_n)
 .tran 10p 22.5n
+
+.control
+set num_threads=1
+run
+.endc
 .end

@@ -105,9 +105,11 @@ module tcam_seq_tb;
   int passed = 0, failed = 0;
 
   // pulse counters
-  int sen_pulses = 0, wclk_pulses = 0;
+  // The valid bits' gated clock must pulse in write and reset cycles only.
+  int sen_pulses = 0, wclk_pulses = 0, valid_pulses = 0;
   always @(posedge SEN) sen_pulses++;
   always @(posedge WCLK) wclk_pulses++;
+  always @(posedge dut.valid_clock) valid_pulses++;
 
   task automatic check(input string name, input logic condition);
     if (condition === 1'b1) passed++;
@@ -139,10 +141,12 @@ module tcam_seq_tb;
 
   task automatic write_word(input logic [4:0] address, input logic [15:0] data,
                             input logic [15:0] care);
-    int pulses_before;
+    int pulses_before, valid_before;
     pulses_before = wclk_pulses;
+    valid_before = valid_pulses;
     cycle(1'b0, 1'b1, address, data, care, KEY);
     check($sformatf("write %0d: one WCLK pulse", address), wclk_pulses == pulses_before + 1);
+    check($sformatf("write %0d: one valid clock", address), valid_pulses == valid_before + 1);
     check($sformatf("write %0d: no ERR", address), ERR === 1'b0);
     check($sformatf("write %0d: MATCH 0", address), {MATCH_RSV, MATCH} === '0);
     model_x[address] = care & data;
@@ -152,12 +156,14 @@ module tcam_seq_tb;
   endtask
 
   task automatic search_key(input string name, input logic [15:0] key);
-    int pulses_before;
+    int pulses_before, valid_before;
     logic [16:0] expected;
     pulses_before = sen_pulses;
+    valid_before = valid_pulses;
     expected = expected_flags(key);
     cycle(1'b1, 1'b0, ADDR, WDATA, WCARE, key);
     check({name, ": one SEN pulse"}, sen_pulses == pulses_before + 1);
+    check({name, ": valid bits not clocked"}, valid_pulses == valid_before);
     check({name, ": MATCH"}, {MATCH_RSV, MATCH} === expected);
     check({name, ": no ERR"}, ERR === 1'b0);
     if ({MATCH_RSV, MATCH} !== expected)
@@ -184,7 +190,7 @@ module tcam_seq_tb;
   endfunction
 
   initial begin
-    int before_sen, before_wclk, disturbed;
+    int before_sen, before_wclk, before_valid, disturbed;
     logic [15:0] old_x [17];
     logic [15:0] old_y [17];
     $timeformat(-9, 2, " ns", 0);
@@ -240,6 +246,7 @@ module tcam_seq_tb;
     end
     before_sen = sen_pulses;
     before_wclk = wclk_pulses;
+    before_valid = valid_pulses;
     cycle(1'b1, 1'b1, 5'd2, ~KEY_A, 16'hffff, KEY_A);
     check("both commands: ERR", ERR === 1'b1);
     check("both commands: MATCH 0", {MATCH_RSV, MATCH} === '0);
@@ -250,6 +257,7 @@ module tcam_seq_tb;
       #(TO_NEXT);
     end
     check("refused: no SEN, no WCLK", sen_pulses == before_sen && wclk_pulses == before_wclk);
+    check("refused: valid bits not clocked", valid_pulses == before_valid);
     for (int row = 0; row < 17; row++)
       check($sformatf("refused: row %0d untouched", row),
             core.x[row] === old_x[row] && core.y[row] === old_y[row]);
@@ -265,9 +273,11 @@ module tcam_seq_tb;
     search_key("after missed deadline", KEY_A);
 
     // a cycle with no search
+    before_valid = valid_pulses;
     cycle(1'b0, 1'b0, ADDR, WDATA, WCARE, KEY_B);
     check("no search: MATCH 0", {MATCH_RSV, MATCH} === '0);
     check("no search: no ERR", ERR === 1'b0);
+    check("no search: valid bits not clocked", valid_pulses == before_valid);
     #(TO_NEXT);
 
     // ADDR and WDATA changed right after CLK fall of a write cycle
@@ -292,8 +302,10 @@ module tcam_seq_tb;
     check("hold: flag 3 high, flag 5 low", MATCH[3] === 1'b1 && MATCH[5] === 1'b0);
 
     // reset clears the valid bits
+    before_valid = valid_pulses;
     RST_N = 1'b0;
     cycle(1'b0, 1'b0, ADDR, WDATA, WCARE, KEY_A);
+    check("second reset: one valid clock", valid_pulses == before_valid + 1);
     #(TO_NEXT);
     RST_N = 1'b1;
     model_valid = '0;

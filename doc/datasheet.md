@@ -25,7 +25,7 @@ The macro's pins are listed in the table below.
 
 ## 3. Operation
 
-While CLK is low the match lines are held at ground, the sources are off and the key latches are open, so the search lines settle to the next key. At CLK rise a search command raises SEN through a kit clock gate and buffer. SEN releases the match lines and turns on every row's source through one enable device per row (the trim switches are static and follow TRIM); the flags are cleared while SEN is high and SE is still low. Matched lines ramp at I/C_ML, and a line with a mismatch settles at I R_stack. The replica word, stored don't-care by hard ties, fires SE when its line passes VREF + dSE: an auto-zeroed comparator samples VREF on a coupling capacitor during precharge and switches its plate to the replica line at SEN, and dSE = VDD Ck/Cc (56 to 64 mV) is kicked onto it by a small MIM capacitor. Every latch then compares its line with VREF. The replica's own decision is DONE, and the sources turn off after it. At CLK fall the sequencer captures the flags and DONE in flops with no gate before them, and gates them with the valid bits and the cycle's command after the flops. MATCH, MATCH_RSV and ERR are valid 2.0 ns after CLK fall. A search without DONE by then gives MATCH = 0 and ERR = 1.
+While CLK is low the match lines are held at ground, the sources are off and the key latches are open, so the search lines settle to the next key. At CLK rise a search command raises SEN through a kit clock gate and buffer. SEN releases the match lines and turns on every row's source through one enable device per row (the trim switches are static and follow TRIM); the flags are cleared while SEN is high and SE is still low. Matched lines ramp at I/C_ML, and a line with a mismatch settles at I R_stack. The replica word, stored don't-care by hard ties, fires SE when its line passes VREF + dSE: an auto-zeroed comparator samples VREF on a coupling capacitor during precharge and switches its plate to the replica line at SEN, and dSE = VDD Ck/Cc (56 to 64 mV) is kicked onto it by a small MIM capacitor. Every latch then compares its line with VREF. The sources turn off as SE fires, once the latches have integrated, so a matched line holds and a missing line falls. The replica's own decision is DONE. The sequencer captures the flags and DONE in flops with no gate before them, clocked by a delay cell and a buffer after CLK fall (0.47 ns at ss 1.08 V 85 C), so a decision captured is one that landed by CLK fall; the flags are held in their latches until the next search's clear. The valid bits and the cycle's command gate them after the flops. MATCH, MATCH_RSV and ERR are valid 2.0 ns after CLK fall. A search without DONE by then gives MATCH = 0 and ERR = 1.
 
 A write raises one word line through the write clock gate and the decoded row select while the bit-line drivers hold the word. The address and data latches open only once CLK and the buffered write clock are both low, so new inputs cannot reach a word line that is still high.
 

@@ -14,6 +14,10 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Supply node read as a parameter.** On a subcircuit call with more than about 100 nodes, ngspice reads a later node named like a parameter as that parameter. The sequencer's supply sits at position 161, so a node called vdd there left every cell unpowered with no error. Fix: no supply node of a generated netlist or bench is named vdd (tests/test_netlists.py checks the generated ones).
 
+**Valid bits clocked every cycle.** 17 of the sequencer's 42 flops held bits that change only on writes and resets, yet took about 20 fC of clock charge each a cycle: 0.34 of 1.55 pC a cycle (seq_power block bench, typical, random-key searches). Fix: a kit clock gate on the inverted clock, enabled by the write and reset command flops, and reset folded into the command flops at CLK rise, which removes one more flop: 1.215 pC a cycle, and 1.276 pC with the delayed flag capture (0.306 mW at 200 MHz).
+
+**Results lost between runs in the sequencer's power deck.** Vectors made with let after a run live in that run's plot and were gone after the next transient, so the deck stopped. Fix: the result vectors are made before the first run.
+
 **One tie cell per constant.** Synthesis made 37 tiehi cells. Fix: one shared cell.
 
 **Weak inverted clock.** The synthesised inv_1 drove 34 clock pins. Fix: an instantiated inv_4.
@@ -73,6 +77,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 **The capture's setup on the critical path.** FLAG passed an AND with the valid bit and the reset mux, and DONE an AND with the search flop, before their flops: 0.34 and 0.41 ns before CLK fall in the kit's slow Liberty, out of a 2.5 ns evaluation. Fix: FLAG and DONE go straight into their flops (setup 0.19 ns), the command flops and valid bits are captured at the same edge, and the gating follows the flops. The valid bits move to CLK fall so that MATCH holds for a whole cycle.
 
 **MATCH slow behind one weak gate.** With the gating moved after the capture flops, the whole macro at ss 1.08 V 85 C read every MATCH of its first all-match search as 0 with ERR 0, although every flag had latched 0.3 ns before CLK fall: the NOR3 that forms 'this cycle searched and DONE came' drove seventeen AND3 gates, and MATCH rose 1.8 ns after CLK fall, after the bench had read it. Fix: a buf_8 between that NOR3 and the AND3 gates (1.23 ns from CLK fall to MATCH at ss 1.08 V 85 C in the seq_smoke block bench), and MATCH, MATCH_RSV and ERR are specified, and read, 2.0 ns after CLK fall.
+
+**A flop's setup taken from the sense window.** With FLAG and DONE captured at CLK fall, a decision had to land 0.2 ns before CLK fall, and the drawn channel's latest decision at ss 1.08 V -40 C missed that on one mismatch sample by 0.05 ns (3 wrong flags at the tester's code in the trim bench). The flags and DONE are held in their latches until the next search's clear, about 0.6 ns after the next CLK rise, so nothing needs the capture at CLK fall itself. Fix: the capture flops are clocked by a delay cell and a buffer after CLK fall (0.47 ns at ss 1.08 V 85 C on transistors, seq_smoke deck), more than their setup at every corner, and the benches read a decision as captured if it landed by CLK fall. MATCH stays valid 1.23 ns after CLK fall at ss 1.08 V 85 C.
 
 ## 7. Trim window
 
