@@ -36,7 +36,7 @@ let i05 = vector(16)
 while k < 16
   alterparam code = $&k
   reset
-  dc vml 0 1.0 0.01
+  dc vml 0 1.3 0.01
   meas dc ia find i(vml) at=0.2
   meas dc ib find i(vml) at=0.5
   let i02[k] = ia
