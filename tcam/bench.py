@@ -154,17 +154,13 @@ class Deck:
     step: float = 50e-12
     saves: list = field(default_factory=list)
     control: list = field(default_factory=list)
-    # At -40 C the conductance of nodes between off devices falls below the
-    # default pivot tolerance (1e-13 S), and the whole macro's operating point
-    # spent more than 17 CPU-minutes reordering the matrix; with pivtol at
-    # 1e-18 it takes 45 s, as at the other corners.
-    options: str = "method=gear reltol=1e-3 pivtol=1e-18"
+    options: str = "method=gear reltol=1e-3"
     uic: bool = False
 
     def text(self, wave_file):
         lines = [self.title, self.header]
         lines += [f".include {path}" for path in self.includes]
-        lines += [f".option {self.options}", *self.body]
+        lines += [f".option {self.options}{cold_options(self.header)}", *self.body]
         start = " uic" if self.uic else ""
         lines += [f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}{start}"]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -172,6 +168,22 @@ class Deck:
                   f"wrdata {wave_file} " + " ".join(self.saves), "rusage traniter trantime",
                   *self.control, ".endc", ".end", ""]
         return "\n".join(lines)
+
+
+# Below 0 C the conductance of nodes between off devices falls under the
+# default pivot tolerance (1e-13 S), and the whole macro's operating point at
+# ss 1.08 V -40 C spent more than 17 CPU-minutes reordering the matrix; with
+# pivtol at 1e-18 it takes 45 s. At 25 C and 85 C the same tolerance let the
+# whole macro's operating point warn of a singular matrix (ff 1.32 V 85 C)
+# and stop its first nanosecond (typical), so it is set for cold runs alone.
+COLD_OPTIONS = " pivtol=1e-18"
+
+
+def cold_options(header):
+    """Options that a deck needs below 0 C, read from its header's last
+    .temp (ngspice's 27 C where there is none)."""
+    temps = re.findall(r"^\.temp\s+(\S+)", header, re.M)
+    return COLD_OPTIONS if temps and float(temps[-1]) < 0 else ""
 
 
 PROBLEM = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", re.I)
@@ -198,10 +210,33 @@ def _ngspice(deck, folder, name, timeout_s):
         (folder / f"{name}{CPU_SUFFIX}").write_text(f"{seconds:.1f}\n")
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    # A failed operating point falls back to a transient one and leaves latches
-    # metastable, so gmin or source stepping that failed voids the run.
-    problems = [line for line in output.splitlines() if PROBLEM.search(line) and "no error" not in line.lower()]
-    return done.returncode, done.stdout, problems
+    return done.returncode, done.stdout, problem_lines(output)
+
+
+def problem_lines(output):
+    """ngspice's lines that void a run.
+
+    A failed operating point falls back to a transient one and leaves latches
+    metastable, so source stepping that failed voids the run. A singular
+    matrix met inside a gmin stepping that then completes is one of the
+    stepping's own trial points, not the solution, and does not.
+    """
+    problems, stepping, pending = [], False, []
+    for line in output.splitlines():
+        lower = line.lower()
+        if "gmin stepping" in lower and "starting" in lower:
+            stepping = True
+        elif "gmin stepping completed" in lower:
+            stepping, pending = False, []
+        elif "gmin stepping failed" in lower:
+            problems += pending
+            pending = []
+        elif PROBLEM.search(line) and "no error" not in lower:
+            if stepping and "singular matrix" in lower:
+                pending.append(line)
+            else:
+                problems.append(line)
+    return problems + pending
 
 
 # One ngspice run's wall-time limit: the whole macro takes 18 to 23 CPU-minutes

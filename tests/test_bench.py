@@ -97,3 +97,33 @@ def test_any_other_failure_is_not_retried(tmp_path, monkeypatch):
     with pytest.raises(bench.SimulationError, match="unknown subckt"):
         bench.run(bench.Deck("t", "* h", saves=["v(a)"]), folder, "deck")
     assert "reltol=1e-3" in (folder / "deck.sp").read_text()
+
+
+def test_cold_decks_alone_take_the_pivot_tolerance():
+    assert bench.cold_options("* corner\n.temp -40\n.param vdd=1.08\n") == bench.COLD_OPTIONS
+    assert bench.cold_options("* corner\n.temp 85\n") == ""
+    assert bench.cold_options(".temp 25\n.temp -40\n") == bench.COLD_OPTIONS
+    assert bench.cold_options(".temp -40\n.temp 25\n") == ""
+    assert bench.cold_options("* no temperature\n") == ""
+    deck = bench.Deck("t", "* corner\n.temp -40", stop=1e-9, saves=["v(a)"])
+    assert "pivtol=1e-18" in deck.text("t.txt")
+    assert "pivtol" not in bench.Deck("t", "* corner\n.temp 85", stop=1e-9, saves=["v(a)"]).text("t.txt")
+
+
+def test_singular_matrix_inside_a_completed_gmin_stepping_is_no_problem():
+    recovered = ("Note: Starting dynamic gmin stepping\n"
+                 "Warning: singular matrix:  check node x.net2\n"
+                 "Note: Dynamic gmin stepping completed\n")
+    assert bench.problem_lines(recovered) == []
+    failed = ("Note: Starting dynamic gmin stepping\n"
+              "Warning: singular matrix:  check node x.net2\n"
+              "Warning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\n"
+              "Note: True gmin stepping completed\n")
+    assert bench.problem_lines(failed) == ["Warning: singular matrix:  check node x.net2"]
+    unfinished = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node y\n"
+    assert bench.problem_lines(unfinished) == ["Warning: singular matrix:  check node y"]
+    transient = "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node z\n"
+    assert bench.problem_lines(transient) == ["Warning: singular matrix:  check node z"]
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 1e-9\nsource stepping failed\n"
+    assert len(bench.problem_lines(stopped)) == 2
