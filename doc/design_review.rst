@@ -40,7 +40,7 @@ Findings R1 to R12 were made on the plan before any circuit existed, by working 
      - The slice lacked the macro's loads, so its SE came 30 to 80 ps early and its code sat at the macro's timing edge.
      - code that fails on the macro
      - The slice carries the other rows as kit devices (now one merged channel that switches like the real ones) and the sequencer's own output cells; its trim is compared once with the whole macro's.
-     - make trim-macro (recorded, datasheet section 5).
+     - make trim-macro (recorded, datasheet section 5): on commit 3f17648 the codes agree within one (5 and 4), the window's upper edge differs by two codes (11 and 9), listed on signoff/pending as slice_against_macro.
    * - R6
      - The sequencer's 0.2 ns budget was below a flop's own clock-to-output (0.39 ns slow).
      - search delay over budget
@@ -124,7 +124,7 @@ Findings R13 to R21 were made on the first cut's circuits, benches and CI record
    * - R13
      - The replica detector answered 0.73 ns (ss 85 C) to 0.83 ns (ss -40 C) after the crossing, so no trim code passed at ss.
      - search does not close at ss
-     - An auto-zeroed detector (0.40 ns at ss 85 C, 0.35 ns at ss -40 C in the segen block bench), FLAG and DONE straight into their capture flops (setup 0.19 ns instead of 0.34 to 0.41 ns), VREF raised to 0.40 V. The 0.25 ns target is not met, but the whole macro reads no wrong flag with its slowest decision at 2.141 ns at ss 1.08 V 85 C.
+     - An auto-zeroed detector (0.367 ns at ss 85 C, 0.321 ns at ss -40 C in the segen block bench, code 0), FLAG and DONE straight into capture flops clocked a delay cell and a buffer after CLK fall (0.47 ns at ss 1.08 V 85 C), so a decision needs only to land by CLK fall, VREF raised to 0.40 V. The 0.25 ns target is not met; the trim bench's latest decision at ss 1.08 V -40 C lands 0.149 ns before CLK fall on the worst of four samples (clean-clone CI run of commit 61cd39a).
      - segen block bench at the five corners; macro.search_delay_ns and macro.wrong_flags at every corner; open rows on signoff/pending.
    * - R14
      - The 0.7 mirror fired the detector at a fraction of its threshold; at ff 1.32 V 85 C no code passed at the corner.
@@ -144,7 +144,7 @@ Findings R13 to R21 were made on the first cut's circuits, benches and CI record
    * - R17
      - 1.727 mW at typical: sense channels 1.034 mW.
      - power over limit
-     - Static trim switches with one enable a channel; sources no longer run hot. Not enough: 1.802 mW at typical, with the detector's gain stages and a faster latch costing what the switches saved; listed on signoff/pending.
+     - Static trim switches with one enable a channel; the sources stop as SE fires; the detector's first stage off after the firing; the sequencer's valid bits clock-gated. Not enough: 1.604 mW at typical (clean-clone CI run of commit f8235dd), listed on signoff/pending with its three attempts.
      - power.supply_mw with each branch.
    * - R18
      - The latch is a double-tail latch where the specification names a StrongARM.
@@ -159,7 +159,7 @@ Findings R13 to R21 were made on the first cut's circuits, benches and CI record
    * - R20
      - The first cut spent about 570 CPU-minutes in CI.
      - CI cannot finish on 2 cores
-     - Slice of mostly merged static cells, trip points by bisection in one transient, a shorter macro pattern, fewer source devices, every run recorded with its CPU time.
+     - Slice of mostly merged static cells, trip points by bisection in one transient, a shorter macro pattern, fewer source devices, every run recorded with its CPU time, the cold operating point mended (pivtol below 0 C). Not enough: 302 CPU-minutes in the clean-clone CI run of commit f8235dd, the channel bench included; listed on signoff/pending with its attempts.
      - CI prints its CPU-minutes per bench and its wall time; README, section 2.
    * - R21
      - A run stopped by 'timestep too small' was run again with other options and its message reworded.

@@ -31,23 +31,23 @@ A write raises one word line through the write clock gate and the decoded row se
 
 ## 4. Characteristics
 
-The table below gives the characteristics at the five corners, on transistors (schematic; the channel's extraction is not yet under the array). Trim figures are from the trim bench in the sign-off run of commit 8fdd3c1 (VREF 0.40 V, four mismatch samples a corner); macro figures from `signoff sim` of the macro bench on commit 0e85662.
+The table below gives the characteristics at the five corners, on transistors with the channel's schematic, from the clean-clone CI run of commit f8235dd (trim bench: four mismatch samples a corner; macro bench: the whole macro after the slice's trim of the same die). The timing slack is the time from the latest latched decision at the tester's code to CLK fall, where the flags are captured (section 3).
 
 | characteristic | typ 1.20 V 25 C | ss 1.08 V 85 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.08 V -40 C |
 |---|---|---|---|---|---|
-| wrong flags, 16 writes and 7 searches | 0 | 0 | no figure (run stopped at 45 min) | 0 | 0 |
-| search delay, CLK rise to the latched decision, slowest word (ns) | 1.542 | 2.141 | no figure | 1.219 | 1.863 |
-| VREF / VBP excursion through a search, whole macro (mV) | 8.1 / 7.0 | 5.6 / 5.5 | no figure | 11.1 / 8.6 | 6.7 / 6.5 |
+| wrong flags, 16 writes and 7 searches | 0 | 0 | 0 | 0 | 0 |
+| search delay, CLK rise to the latched decision, slowest word (ns) | 1.523 | 2.117 | 2.202 | 1.196 | 1.850 |
+| VREF / VBP excursion through a search, whole macro (mV) | 8.9 / 7.0 | 8.3 / 5.5 | 8.1 / 5.5 | 11.5 / 8.5 | 9.3 / 6.5 |
 | tester's code (picked at 1.08 V 85 C) | 7 | 6 | 6 | 7 | 6 |
-| trim window at the corner (codes) | 16 | 12 | 15 | 16 | 16 |
-| one-mismatch margin below the trip point, plain (mV) | 276.5 | 225.4 | 251.8 | 274.7 | 256.7 |
-| same, worst of four samples (mV) | 264.6 | 201.1 | 230.5 | 238.8 | 238.9 |
-| matched all-care line at the decision above its trip point (mV) | 304.0 | 445.9 | 478.5 | 257.8 | 374.2 |
-| timing slack at the tester's code, plain / worst sample (ns) | 0.776 / 0.685 | 0.222 / 0.123 | 0.158 / 0.009 | 1.074 / 1.040 | 0.473 / 0.349 |
-| VREF excursion through a decision (mV) | 6.9 | 6.2 | 7.4 | 8.7 | 6.7 |
-| untrimmed margin, code 8 (mV) | 271.8 | 207.8 | 234.9 | 270.3 | 244.3 |
+| trim window at the corner (codes) | 16 | 14 | 16 | 16 | 16 |
+| one-mismatch margin below the trip point, plain (mV) | 277.3 | 227.2 | 253.1 | 275.2 | 258.2 |
+| same, worst of four samples (mV) | 265.1 | 208.8 | 235.4 | 239.2 | 239.7 |
+| matched all-care line at the decision above its trip point (mV) | 286.0 | 422.7 | 455.8 | 242.8 | 353.0 |
+| timing slack at the tester's code, plain / worst sample (ns) | 1.002 / 0.921 | 0.441 / 0.352 | 0.382 / 0.246 | 1.297 / 1.267 | 0.697 / 0.584 |
+| VREF excursion through a decision, plain (mV) | 6.0 | 6.6 | 6.9 | 9.0 | 4.6 |
+| untrimmed margin, code 8 (mV) | 272.9 | 210.4 | 237.0 | 270.9 | 246.2 |
 
-Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run.
+Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run. With the extracted channel in every row of the trim slice and under the whole macro (clean-clone CI run of commit 61cd39a), the five corners' 25 trim runs also read no wrong flag (margins 217.0 to 262.2 mV, worst timing slack 0.149 ns at ss 1.08 V -40 C, sample 2), and the whole macro read no wrong flag at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C with search delays of 2.273, 2.397 and 1.928 ns; at typical its run stopped in its first nanosecond, and at ff 1.32 V 85 C the bench voided its run for a singular-matrix warning inside the operating point's gmin stepping, which it now accepts when the stepping completes (section 11).
 
 ## 5. Trim procedure
 
@@ -58,33 +58,33 @@ The tester trims at 1.08 V and 85 C, where the search is slowest and the miss le
 
 The window is the widest run of codes that pass both steps (the lowest of equally wide runs), and the code is its centre, the lower of two centres. If no code passes, the die is rejected. The procedure is tcam/trim.py; its tests are tests/test_trim.py.
 
-**Slice against whole macro (R5).** The benches trim each die on the trim slice, which carries the other fourteen rows as one merged channel that switches like the real ones. Once, outside CI (`make trim-macro`, bench trim_macro, commit 0a6fff6, VREF 0.35 V), the procedure above was run on the whole macro's pins at 1.08 V 85 C, typical process, no mismatch, and compared with the slice's trim of the same die. The table gives both.
+**Slice against whole macro (R5).** The benches trim each die on the trim slice, which carries the other fourteen rows as one merged channel that switches like the real ones. Outside CI (`make trim-macro`, bench trim_macro, commit 3f17648, with the extracted channel under the array), the procedure above was run on the whole macro's pins at 1.08 V 85 C, typical process, no mismatch, and compared with the slice's trim of the same die. The table gives both.
 
 | | code | window | codes passing both steps |
 |---|---|---|---|
-| slice | 3 | 0 to 7 | 0 to 7 |
-| whole macro | 3 | 1 to 6 | 1 to 6 |
+| slice | 5 | 0 to 11 | 0 to 11 |
+| whole macro | 4 | 0 to 9 | 0 to 9 |
 
-The two pick the same code, and each edge of the window agrees within one code. The run took 30 CPU-minutes (24,921 iterations at 80 ms). It has not been repeated since VREF was raised to 0.40 V.
+The codes agree within one, and so do the windows' lower edges; the upper edge, set by the miss step at VREF less 0.2 V, is two codes lower on the whole macro, so the slice's window is two codes wider than the macro's there. The run took 37.7 CPU-minutes (24,270 iterations at 108 ms) for the macro and 2.1 for the slice.
 
 ## 6. Power
 
-Average supply power at 200 MHz with random keys, typical corner, by supply branch (power bench: sixteen random words written, then random keys searched, power averaged over the searches; `signoff sim` on commit 0e85662).
+Average supply power at 200 MHz with random keys, typical corner, by supply branch (power bench: sixteen random words written, then random keys searched, power averaged over the searches; clean-clone CI run of commit f8235dd), is given in the table below with the figures of commit 0e85662 beside it.
 
-| branch | power (mW) |
-|---|---|
-| sense channels (18 sources and latches) | 0.887 |
-| bias and SE generator | 0.409 |
-| sequencer | 0.372 |
-| search-line and write drivers | 0.134 |
-| cell array | 0.00004 |
-| total | 1.802 (specification: at most 1.5) |
+| branch | power (mW) | commit 0e85662 (mW) |
+|---|---|---|
+| sense channels (18 sources and latches) | 0.778 | 0.887 |
+| bias and SE generator | 0.397 | 0.409 |
+| sequencer | 0.295 | 0.372 |
+| search-line and write drivers | 0.134 | 0.134 |
+| cell array | 0.00004 | 0.00004 |
+| total | 1.604 (specification: at most 1.5) | 1.802 |
 
-The sources charge every matched line to about 1.1 V before DONE turns them off (doc/search_typ.png), and the detector's gain stages draw current from SEN to the firing; neither was cut for power, because the search has little timing to spare at ss 1.08 V -40 C.
+The sources now stop as SE fires instead of after DONE, the detector's first stage is off from the firing to the precharge, and the sequencer's valid bits are clocked only in write and reset cycles. What is left is mostly switched capacitance (power_ref block bench, typical): each latch takes about 94 fC a search (its clocks 39 fC, its first stage 33 fC), each source about 85 fC (the line charged to VREF + dSE alone takes about 45 fC), the detector's third stage conducts from the enable to the crossing (about 0.2 pC a search), and the SE, clear, enable and precharge drives take 0.75 pC. A smaller latch or detector would cost timing at ss 1.08 V -40 C.
 
 ## 7. Variation method
 
-Search delay, one-mismatch margin and slice power each get a quadratic response surface over four process shifts: NMOS and PMOS threshold and current factor, each in sigma units, where a shift of 3 moves that group of the kit's corner parameters from typical to its slow or fast corner. The kit's own statistical parameters were not used for the surfaces, because its corner sections move many correlated parameters together and a screened subset would have needed a two-level design of its own in CI; the four shifts span the kit's own corners. External noise is taken first: each figure is simulated at the four extremes of supply and temperature and takes its worst. Each figure's 3-sigma vector is found on its surface, simulated, and trimmed by the tester's procedure. The Monte Carlo comparison draws ten seeded points in the same space (rsm bench). In the sign-off run of commit 0934a4f, delay was worst at 1.08 V -40 C, margin at 1.08 V 85 C and power at 1.32 V -40 C; the vectors' windows were 16 (delay), 12 (margin) and 16 (power) codes, and the largest gap between a surface's worst case and the ten-draw Monte Carlo worst was 0.20 %. The long Monte Carlo with the kit's statistical models (200 samples) has not been run.
+Search delay, one-mismatch margin and slice power each get a quadratic response surface over four process shifts: NMOS and PMOS threshold and current factor, each in sigma units, where a shift of 3 moves that group of the kit's corner parameters from typical to its slow or fast corner. The kit's own statistical parameters were not used for the surfaces, because its corner sections move many correlated parameters together and a screened subset would have needed a two-level design of its own in CI; the four shifts span the kit's own corners. External noise is taken first: each figure is simulated at the four extremes of supply and temperature and takes its worst. Each figure's 3-sigma vector is found on its surface, simulated, and trimmed by the tester's procedure. The Monte Carlo comparison draws ten seeded points in the same space (rsm bench). In the clean-clone CI run of commit f8235dd, delay was worst at 1.08 V -40 C, margin at 1.08 V 85 C and power at 1.32 V 85 C; the vectors' windows were 16 (delay), 12 (margin) and 16 (power) codes, and the largest gap between a surface's worst case and the ten-draw Monte Carlo worst was 0.13 %. The long Monte Carlo with the kit's statistical models (200 samples) has not been run.
 
 ## 8. Feedback loops and start-up
 
@@ -92,23 +92,39 @@ The replica detector's first gain stage is auto-zeroed during every precharge: i
 
 ## 9. Sense channel layout
 
-One word's sense channel (tcam_src and tcam_sa) is drawn by layout/tcam_channel.py: 17.04 um by 45.47 um (774.7 um2). The 35 source units are separate 1 um / 0.3 um devices in a 5 by 7 common-centroid array about the bit-0 unit, each row closed by dummies; the latch's input pair is interdigitated about its tail. Substrate taps end every row and a P+ guard ring surrounds the cell. The kit's DRC finds no error, LVS matches (71 devices, 39 nets), and the extraction (capacitance only) gives 177.7 fF of wiring, 11.6 fF of it on the match line (signoff run of signoff/tcam_channel.toml, commit aec952f). The project's own check of LU.b and the wide-metal spacing rules (layout/rules.py) finds no violation. The extraction is not yet simulated under the array.
+One word's sense channel (tcam_src and tcam_sa) is drawn by layout/tcam_channel.py: 15.93 um by 52.90 um (843 um2, 87 PCells). The 35 source units are separate 1 um / 0.3 um devices in a 5 by 7 common-centroid array about the bit-0 unit, each row closed by dummies. The latch is drawn as two short core rows and an integrator row, mirrored about the cell's middle, with its input pair interdigitated and the risers of its cross-coupled nodes placed first, so that both sides carry the same wiring. Substrate taps end every row and a P+ guard ring surrounds the cell. The project's own check of LU.b and the wide-metal spacing rules (layout/rules.py) finds no violation.
+
+The table below gives the extracted wiring (capacitance only, Magic, summed per net) on the latch's nodes and the match line, for the first drawing and for this one.
+
+| net | first drawing (fF) | this drawing (fF) |
+|---|---|---|
+| mb / xb (cross-coupled outputs) | 11.83 / 12.89 | 5.71 / 6.09 |
+| dn / dp (first-stage outputs) | 8.68 / 7.18 | 3.93 / 4.02 |
+| ml (match line inside the cell) | 11.64 | 7.54 |
+| seb / sek (latch clock, dummy clock) | 5.69 / 3.26 | 13.47 / 7.98 |
+
+The channel bench (signoff/tcam_channel.toml) puts the extraction in every row of the trim slice, trims the die at 1.08 V 85 C and judges it at the corner. With the first drawing the plain die at ss 1.08 V -40 C read 3 wrong flags at the tester's code; with this drawing and the delayed flag capture (section 3) it reads none, with 0.149 ns of timing slack on the worst of four samples (channel bench and trim bench on the extraction, clean-clone CI runs of commits 61cd39a and f8235dd). In the run of f8235dd the channel bench's 20 runs read no wrong flag, and its worst one-mismatch margin was 217.0 mV (ff 1.32 V 85 C, sample 1); DRC and LVS are clean and the extraction holds 194.8 fF of wiring. The extraction is not under the array in the macro's configuration (section 11).
 
 ![Sense channel layout](channel_layout.png)
 
-## 10. Limits of use
+## 10. Crossing corners
+
+Each block's shortest deck was run once outside CI (benches/blocks/crossings) at fs 1.08 V 85 C and -40 C, ff 1.08 V 85 C, ff 1.32 V -40 C, and with the passives at the far corner from the transistors (typical with wcs and with bcs, ss with bcs, ff with wcs). Apart from the case below, no deck stopped, and the two that check themselves (the latch's and the detector's, whose checks include the detector never firing before the replica line passes VREF) pass at every one of these conditions. The source deck's compliance sweep stopped at 1.0 V and found no limit at ff 1.32 V -40 C, where the compliance is 1.007 V; it now sweeps to 1.3 V. The channel deck, a 16-code sweep of three rows with the sense enable, was left out: it takes about 20 CPU-minutes a corner, and its blocks have their own decks here. At ff 1.08 V 85 C the sequencer's smoke deck reached its operating point only by source stepping, after a singular matrix at two capture flops' internal nodes, and the block run voids it; this is open. The figures of every run are in doc/crossings.md, written by benches/blocks/crossings_table.py from the runs' logs (commit of this datasheet).
+
+## 11. Limits of use
 
 The macro is not signed off. The following are not met or not built, as signoff/pending lists them:
 
 - Power at typical is over the specification's 1.5 mW (section 6).
+- The whole macro's benches run the channel's schematic. With the extracted channel under the array, the typical run stopped 0.664 ns into its transient with 'timestep too small' in two clean-clone CI runs, although the same deck run alone on this machine did not stop; the cause is not found. The extraction is simulated in the trim slice by the channel bench (section 9), and under the array it gave the figures of section 4 at the three low-supply corners.
+- The drawn channel is 52.90 um tall, about fourteen rows of the array's 3.6 um pitch, so eighteen channels cannot sit beside their rows as the netlists' wire estimates assume; the floorplan of channels against rows, and the match-line and rail wiring it implies, are neither drawn nor estimated.
+- The slice's trim window at 1.08 V 85 C is two codes wider at its upper edge than the whole macro's (section 5).
 - The sense latch is a clocked double-tail latch, not the StrongARM the specification names: a PMOS-input StrongARM set its flag 510 to 521 ps after SE at ss 1.08 V -40 C and 242 ps at typical, against 351 and 182 ps for the double-tail latch (sa block bench and its StrongARM trial decks).
-- The timing slack at the tester's code falls to 9 ps on one ss 1.08 V -40 C sample, against the 0.15 ns aimed at.
-- The whole macro at ss 1.08 V -40 C has not been seen to finish: it had not after 44 CPU-minutes, and the sign-off stops it at 45 minutes, so function_corners and search_delay have no figure there.
-- The channel bench (row channel_mismatch_margin) is not built, and the extracted channel is not yet under the array.
+- The replica detector answers 0.32 to 0.37 ns after its threshold at ss 1.08 V (section 4 gives the resulting slack), against the 0.25 ns aimed at.
+- At ff 1.08 V 85 C the sequencer's smoke deck finds its operating point only by source stepping, after a singular matrix at two capture flops' internal nodes (section 10).
 - The real-number model, the sequencer's bench around it, its reset test as a sign-off bench and the stock flow are not built.
-- The block benches have not been run at the crossing corners (fs, ff at 1.08 V, ff cold, passives apart from the transistors).
 - The sign-off's simulation takes more than the 200 CPU-minutes aimed at (README, section 2).
 
-## 11. Verification
+## 12. Verification
 
 Each figure of section 4 names the bench that made it. The benches are command benches of signoff/tcam16x16.toml, run by `signoff run` at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Every bench first trims its die on the trim slice at 1.08 V and 85 C, with the corner's process and the same mismatch seed, and then judges the die at the corner's own supply and temperature.
