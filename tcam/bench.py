@@ -173,9 +173,8 @@ class Deck:
 # Below 0 C the conductance of nodes between off devices falls under the
 # default pivot tolerance (1e-13 S), and the whole macro's operating point at
 # ss 1.08 V -40 C spent more than 17 CPU-minutes reordering the matrix; with
-# pivtol at 1e-18 it takes 45 s. At 25 C and 85 C the same tolerance let the
-# whole macro's operating point warn of a singular matrix (ff 1.32 V 85 C)
-# and stop its first nanosecond (typical), so it is set for cold runs alone.
+# pivtol at 1e-18 it takes 45 s. No warm run needs it, and warm runs keep
+# the default that their figures were taken with.
 COLD_OPTIONS = " pivtol=1e-18"
 
 

@@ -70,7 +70,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Storage by .ic on the whole macro.** With 1,024 or 512 .ic conditions the macro's operating point failed its direct Newton solve and fell back to gmin stepping, which had not finished after five CPU-minutes (75 s without them). A start with uic instead left each MIM capacitor's inner node (behind its series resistor) at 0 V, which threw VBP to 0.12 V or 1.17 V. Fix: the power bench writes its random words through the write port.
 
-**One pivot tolerance for every corner.** With pivtol 1e-18 in every deck, a clean-clone CI run (commit 61cd39a) stopped the whole macro's first nanosecond at typical with 'timestep too small' on VREF (macro, macro250 and power alike), and the macro's operating point at ff 1.32 V 85 C warned of a singular matrix at a capture flop's internal node inside its gmin stepping, which the benches read as a failed run; the cold corners ran. The same typical deck run alone on this machine did not stop, so the cause was not isolated. Fix: the tolerance is set only for decks below 0 C, where the operating point needs it. The ff warning came also without it: it is one of the gmin stepping's trial points, and the stepping completes, so the benches no longer void a run for a singular matrix inside a gmin stepping that completes (a failed stepping, or one seen outside the stepping, still voids it).
+**One pivot tolerance for every corner.** With pivtol 1e-18 in every deck, a clean-clone CI run (commit 61cd39a) stopped the whole macro's first nanosecond at typical with 'timestep too small' on VREF (macro, macro250 and power alike), and the macro's operating point at ff 1.32 V 85 C warned of a singular matrix at a capture flop's internal node inside its gmin stepping, which the benches read as a failed run; the cold corners ran. The same typical deck run alone on this machine did not stop. The tolerance is now set only for decks below 0 C, where the operating point needs it, but the typical stop recurred without it in the next clean-clone run (commit b1dd2db, on IBIAS at the same time), so the tolerance was not its cause; the stop came with the extracted channel under the array, which was taken out again (open, on signoff/pending as channel_under_array). The ff warning came also without it: it is one of the gmin stepping's trial points, and the stepping completes, so the benches no longer void a run for a singular matrix inside a gmin stepping that completes (a failed stepping, or one seen outside the stepping, still voids it).
 
 **A rerun after a stopped time step.** A run that ngspice stopped with 'timestep too small' was run again with a shorter largest step, then at reltol 1e-4, and its log reworded ngspice's message. Fix: no rerun. A run that ngspice stops fails its bench with ngspice's own lines.
 
