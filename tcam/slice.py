@@ -205,11 +205,7 @@ def run_point(corner, folder, name, vdd, temp, code, extra=(), vref=VREF, blocks
     """One matching and one one-mismatch search at a fixed code."""
     flipped = BASE_KEY ^ (1 << FLIP_COLUMN)
     searches = [Search(code, BASE_KEY, vref, "match"), Search(code, flipped, vref, "miss")]
-    header = corner.header_at(vdd, temp) + "\n" + "\n".join(extra)
-    deck, clock = slice_deck(header, corner, searches, vdd, blocks=blocks)
-    deck.body = [line.replace("{vdd}", f"{vdd:g}") for line in deck.body]
-    waves = bench.run(deck, folder, name)
-    results = read_searches(waves, clock, searches, vdd, blocks)
+    results, waves, clock = run_searches(corner, folder, name, vdd, temp, searches, extra, blocks)
     (_, matching), (_, missing) = results
     if not (matching["r"][0].match and matching["a"][0].match and not matching["b"][0].match
             and not missing["r"][0].match and not missing["a"][0].match and missing["b"][0].match):
