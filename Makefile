@@ -4,12 +4,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim trim-macro test unit signoff clean
+.PHONY: all netlists sim trim-macro model-windows test unit signoff clean
 
 all: netlists seq layout
 
 include synth/seq.mk
 include layout/layout.mk
+include benches/logic/logic.mk
 
 # generated netlists
 netlists: circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp
@@ -26,8 +27,15 @@ sim: all
 trim-macro: all
 	signoff sim signoff/tcam16x16.toml trim_macro --corner typ_1p20V_25C
 
+# the model's trim window over supply and temperature at every process corner (recorded)
+MODEL_WINDOWS := build/model_windows
+model-windows: all
+	signoff sim signoff/tcam16x16.toml model_windows --at vdd=1.08,1.20,1.32 --at temp=-40,25,85 \
+	  --out $(MODEL_WINDOWS) -j $(or $(JOBS),4)
+	$(PYTHON) doc/model_windows_table.py $(MODEL_WINDOWS)/spec/model_windows > doc/model-windows.md
+
 # unit tests, build from source, then sign-off of every configuration
-test: all unit seq-test layout-rules signoff
+test: all unit seq-test seq-test-gate layout-rules signoff
 
 unit: all
 	$(PYTHON) -m pytest -q tests

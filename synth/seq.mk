@@ -9,12 +9,19 @@ SEQ_KIT_MODELS := $(SEQ_KIT_VERILOG)/sg13g2_stdcell.v $(SEQ_KIT_VERILOG)/sg13g2_
 SEQ_BUILD := build/synth
 SEQ_TEST_BUILD := build/seq
 SEQ_PORTS := CLK,RST_N,CMD_SEARCH,CMD_WRITE,ADDR,WDATA,WCARE,KEY,FLAG,DONE,SEN,WCLK,SEL,WX,WY,KEYQ,MATCH,MATCH_RSV,ERR
-SEQ_IVERILOG := iverilog -g2012 -gspecify -DSDF='"tests/seq/tcam_seq_delays.sdf"' -s tcam_seq_tb
+SEQ_PARAMS := tests/cases/model_params_round.txt
+SEQ_BENCH := benches/logic/seqbench.sv model/tcam16x16_model.sv model/tcam_model.sv
+SEQ_IVERILOG := iverilog -g2012 -gspecify -DSDF='"tests/seq/tcam_seq_delays.sdf"' -s seqbench
 # compile, keeping the log; the kit models' timing-check and ifnone notes are expected
 define seq_compile
 	@mkdir -p $(SEQ_TEST_BUILD)
 	$(SEQ_IVERILOG) -o $@ $(1) > $(basename $@).log 2>&1 || { cat $(basename $@).log; rm -f $@; exit 1; }
 	@grep -v -e 'Timing checks are not supported' -e 'ifnone with an edge' $(basename $@).log || true
+endef
+# run on the round model parameters; passes on exactly `failures = 0`
+define seq_run
+	vvp -n $(1) +model_params=$(SEQ_PARAMS) > $(basename $(1)).out 2>&1; status=$$?; \
+	cat $(basename $(1)).out; test $$status -eq 0 && grep -qx 'failures = 0' $(basename $(1)).out
 endef
 
 .PHONY: seq seq-test seq-test-gate seq-smoke
@@ -29,19 +36,19 @@ $(SEQ_BUILD)/tcam_seq.json $(SEQ_BUILD)/tcam_seq.v &: rtl/tcam_seq.sv synth/tcam
 $(SEQ_BUILD)/tcam_seq.sp: $(SEQ_BUILD)/tcam_seq.json synth/json2spice.py
 	PDK_ROOT=$(PDK_ROOT) python3 synth/json2spice.py --order $(SEQ_PORTS) $< tcam_seq $@
 
-# RTL bench
-seq-test: $(SEQ_TEST_BUILD)/rtl.vvp
-	vvp -n $<
+# RTL bench on the model
+seq-test: $(SEQ_TEST_BUILD)/rtl.vvp $(SEQ_PARAMS)
+	$(call seq_run,$<)
 
-$(SEQ_TEST_BUILD)/rtl.vvp: tests/seq/tcam_seq_tb.sv tests/seq/tcam_seq_delays.sdf rtl/tcam_seq.sv
-	$(call seq_compile,tests/seq/tcam_seq_tb.sv rtl/tcam_seq.sv $(SEQ_KIT_MODELS))
+$(SEQ_TEST_BUILD)/rtl.vvp: $(SEQ_BENCH) tests/seq/tcam_seq_delays.sdf rtl/tcam_seq.sv
+	$(call seq_compile,$(SEQ_BENCH) rtl/tcam_seq.sv $(SEQ_KIT_MODELS))
 
-# gate-level bench
-seq-test-gate: $(SEQ_TEST_BUILD)/gate.vvp
-	vvp -n $<
+# gate-level bench on the model
+seq-test-gate: $(SEQ_TEST_BUILD)/gate.vvp $(SEQ_PARAMS)
+	$(call seq_run,$<)
 
-$(SEQ_TEST_BUILD)/gate.vvp: tests/seq/tcam_seq_tb.sv tests/seq/tcam_seq_delays.sdf $(SEQ_BUILD)/tcam_seq.v
-	$(call seq_compile,tests/seq/tcam_seq_tb.sv $(SEQ_BUILD)/tcam_seq.v $(SEQ_KIT_MODELS))
+$(SEQ_TEST_BUILD)/gate.vvp: $(SEQ_BENCH) tests/seq/tcam_seq_delays.sdf $(SEQ_BUILD)/tcam_seq.v
+	$(call seq_compile,$(SEQ_BENCH) $(SEQ_BUILD)/tcam_seq.v $(SEQ_KIT_MODELS))
 
 # transistor netlist smoke check
 seq-smoke: $(SEQ_BUILD)/tcam_seq.sp

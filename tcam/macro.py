@@ -134,13 +134,13 @@ def wrong_flags(waves, clock, cycles, vdd):
     return wrong
 
 
-def search_delays(waves, clock, cycles, vdd, period, joint="."):
-    """Latched-decision delay of every word (and the replica) in every search."""
+def search_delays(waves, clock, cycles, vdd, period, joint=".", rows=None):
+    """Latched-decision delay of every word (and the replica), or of rows, in every search."""
     delays = []
     for index, cycle in enumerate(cycles):
         if cycle.kind != "search":
             continue
-        for row in list(range(WORDS)) + [REPLICA]:
+        for row in rows if rows is not None else list(range(WORDS)) + [REPLICA]:
             decided = search.channel_decision(waves, f"xdut.xch{row}", f"v(xdut.flag_{row})", vdd,
                                               clock.rise(index) - period / 4, period, joint=joint)
             delays.append((index, row, decided.delay))
