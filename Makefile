@@ -11,6 +11,7 @@ all: netlists seq layout
 include synth/seq.mk
 include layout/layout.mk
 include benches/logic/logic.mk
+include flow/flow.mk
 
 # generated netlists
 netlists: circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp
@@ -32,7 +33,7 @@ MODEL_WINDOWS := build/model_windows
 model-windows: all
 	signoff sim signoff/tcam16x16.toml model_windows --at vdd=1.08,1.20,1.32 --at temp=-40,25,85 \
 	  --out $(MODEL_WINDOWS) -j $(or $(JOBS),4)
-	$(PYTHON) doc/model_windows_table.py $(MODEL_WINDOWS)/spec/model_windows > doc/model-windows.md
+	$(PYTHON) doc/model_windows_table.py $(MODEL_WINDOWS)/spec/model_windows doc > doc/model-windows.md
 
 # unit tests, build from source, then sign-off of every configuration
 test: all unit seq-test seq-test-gate layout-rules signoff

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tcam import bench, logic, modelparams, trim  # noqa: E402
+from tcam.macro import REPLICA  # noqa: E402
 from tcam.pattern import BASE_KEY, MASK, RESERVED, Cycle  # noqa: E402
 
 PERIOD = 5e-9
@@ -35,21 +36,32 @@ def shifted(params, shift, folder):
     return path
 
 
-def code_passes(code, files, sdf, folder):
+def code_result(code, files, sdf, folder):
+    """(passed, delay): both steps' flags, and the match step's slowest
+    decision after CLK rise (reserved word or replica)."""
+    passed, delay = True, None
     for (cycles, shift, expected), params in zip(steps(), files):
-        _, found = logic.run_model(cycles, PERIOD, code, params, sdf, folder, f"code{code}_vref{shift * 1e3:+.0f}")
+        decisions, found = logic.run_model(cycles, PERIOD, code, params, sdf, folder,
+                                           f"code{code}_vref{shift * 1e3:+.0f}")
         match, reserved, error = found[len(cycles) - 1]
-        if reserved != expected or error != 0 or match != 0:
-            return False
-    return True
+        passed = passed and reserved == expected and error == 0 and match == 0
+        if shift == 0.0:
+            rows = [d for index, row, d in decisions if index == len(cycles) - 1 and row in (RESERVED, REPLICA)]
+            delay = max(rows) if len(rows) == 2 else None
+    return passed, delay
 
 
 def main():
     corner = bench.Corner.from_environment()
     params, sdf = modelparams.write_params(corner, corner.folder / "blocks")
     files = [shifted(params, shift, corner.folder) for _, shift, _ in steps()]
-    passes = [code_passes(code, files, sdf, corner.folder / "model") for code in range(trim.CODES)]
+    results = [code_result(code, files, sdf, corner.folder / "model") for code in range(trim.CODES)]
+    passes = [passed for passed, _ in results]
     bench.log("passing codes: " + " ".join(str(code) for code, ok in enumerate(passes) if ok))
+    for code, (passed, delay) in enumerate(results):
+        bench.figure(f"pass_code{code}", int(passed))
+        if delay is not None:
+            bench.figure(f"delay_code{code}_ns", delay * 1e9, 4)
     try:
         window = trim.passing_window(passes)
     except trim.TrimError:

@@ -43,3 +43,20 @@ def test_a_stray_folder_or_none_fails(tmp_path):
     run(tmp_path, "somewhere_else", "window_codes = 0\n")
     with pytest.raises(table.TableError):
         table.read_runs(tmp_path)
+
+
+def test_pictures_are_drawn_from_the_runs(tmp_path):
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    for temp in ("-40.0", "85.0"):
+        text = "window_codes = 2\nwindow_low = 3\nwindow_high = 4\npass_code3 = 1\npass_code4 = 1\ndelay_code8_ns = 1.5\n"
+        run(runs, f"ss_1p08V_85C_temp_{temp}_vdd_1.08", text)
+    table.plots(table.read_runs(runs), tmp_path)
+    assert (tmp_path / "model_windows.png").stat().st_size > 1000
+    assert (tmp_path / "model_delay.png").stat().st_size > 1000
+
+
+def test_a_garbled_delay_fails(tmp_path):
+    run(tmp_path, "typ_1p20V_25C_temp_25.0_vdd_1.20", "window_codes = 0\ndelay_code8_ns = 1.4.7\n")
+    with pytest.raises(table.TableError):
+        table.read_runs(tmp_path)

@@ -95,3 +95,9 @@ Each entry is a design failure met while building the macro, with its cause and 
 **A compact latch with an offset.** The first compact drawing moved the miss guard's trip by -35 mV and shrank the tester's window to 1 to 4 codes: dp coupled 1.11 fF to the tail against 0.48 fF on dn, and mb coupled to se and seb. Fix: mirrored rows, clock and input tracks of equal length on both sides, alternating levels where a pair's tracks cross, and VREF and ML between VSS shields.
 
 **Trip points coarser on the drawn channel at -40 C (open).** Near its trip point the drawn latch sets its flag after CLK fall, while the bisection's current already runs, so a step comes out partial or reversed; the trip points still straddle, within about 5 mV instead of 1.25 mV.
+
+## 9. Real-number model
+
+**Clock delays dropped without a word.** The first comparison of the model with the transistors read 16.9 % (1.237 ns against 1.488 ns at typical). The SDF of the sequencer's clock cells carried the corner's name as its VOLTAGE entry, which is not a number. Icarus rejected the whole file with an error line but exited 0, so the sequencer ran with no clock-cell delay and CLK to SEN (0.207 ns) was missing. Fix: the SDF holds no VOLTAGE entry, and every Icarus run of the project fails on an SDF error line. The model then read 1.447 ns, 2.75 % from the transistors (signoff sim of the model bench, typical).
+
+**Measured clock delays and back-to-back writes in RTL.** With the clock-cell delays from the block simulations, two writes in a row set the valid bit of the second write's address in the first write's cycle, and the model's first run read MATCH[0] = 0 for a matching word. The valid bits' gated clock comes 0.29 ns after CLK fall on transistors (inverter and clock gate), and WCLK falls 0.19 ns after it. The RTL's address latches and row decoder have no delay, so SEL moves with WCLK, ahead of the valid clock. On transistors the latch and decoder hold SEL back, and the whole-macro bench writes sixteen words back to back with no wrong flag. The clock and data delays are therefore not consistent in RTL. Fix: the model bench leaves an idle cycle between its two writes, and the sequencer's logic bench, which writes back to back, keeps the rounded typical delays of tests/seq/tcam_seq_delays.sdf (valid clock ahead of WCLK's fall). On transistors (benches/blocks/seq_valid.sp, the sequencer's gate netlist with the macro bench's pin timing) SEL_1 rises 1.16 ns after the valid clock at typical, 0.75 ns at ff 1.32 V -40 C and 1.87 ns at ss 1.08 V 85 C, and the bits read 1 and 0 after the first write.
