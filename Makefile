@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim trim-macro model-windows test unit signoff clean
+.PHONY: all netlists sim trim-macro model-windows routed-sen test unit signoff clean
 
 all: netlists seq layout
 
@@ -34,6 +34,16 @@ model-windows: all
 	signoff sim signoff/tcam16x16.toml model_windows --at vdd=1.08,1.20,1.32 --at temp=-40,25,85 \
 	  --out $(MODEL_WINDOWS) -j $(or $(JOBS),4)
 	$(PYTHON) doc/model_windows_table.py $(MODEL_WINDOWS)/spec/model_windows doc > doc/model-windows.md
+
+# the routed sequencer against the synthesised one in the whole macro, ss 1.08 V 85 C (recorded)
+ROUTED_FINAL := build/flow/results/ihp-sg13g2/tcam_seq/base/6_final.v
+SEQ_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+routed-sen: all flow
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(SEQ_LIBERTY); read_verilog $(ROUTED_FINAL); \
+	  hierarchy -top tcam_seq; write_json build/flow/tcam_seq_routed.json"
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) synth/json2spice.py --order $(SEQ_PORTS) build/flow/tcam_seq_routed.json \
+	  tcam_seq build/flow/tcam_seq_routed.sp
+	signoff sim signoff/tcam16x16.toml routed_sen --corner ss_1p08V_85C --out build/routed_sen
 
 # unit tests, build from source, then sign-off of every configuration
 test: all unit seq-test seq-test-gate layout-rules signoff

@@ -29,41 +29,40 @@ class LogicError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Icarus
 # ----------------------------------------------------------------------------
+def _run(command, folder, log_name, name):
+    """One Icarus tool run in folder: (return code, output), kept in folder/log_name."""
+    bench.log(" ".join(command))
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{name}: {command[0]} took longer than {RUN_LIMIT_S} s") from None
+    output = done.stdout + done.stderr
+    (folder / log_name).write_text(output)
+    return done.returncode, output
+
+
 def compile_bench(top, sources, sdf, folder, name):
     """iverilog of sources with the kit models into folder/name.vvp."""
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-gspecify", f'-DSDF="{sdf}"', "-s", top, "-o", str(target),
                *map(str, sources), *map(str, KIT_MODELS)]
-    bench.log(" ".join(command))
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{name}: iverilog took longer than {RUN_LIMIT_S} s") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.compile.log").write_text(output)
-    notes = [line for line in output.splitlines() if not any(note in line for note in EXPECTED_NOTES)]
-    for line in notes:
-        bench.log(line)
-    if done.returncode != 0 or not target.exists():
-        raise LogicError(f"{name}: iverilog failed ({done.returncode})")
+    code, output = _run(command, folder, f"{name}.compile.log", name)
+    for line in output.splitlines():
+        if not any(note in line for note in EXPECTED_NOTES):
+            bench.log(line)
+    if code != 0 or not target.exists():
+        raise LogicError(f"{name}: iverilog failed ({code})")
     return target
 
 
 def run_bench(vvp, plusargs, folder, name):
     """vvp of a compiled bench; returns its output, kept in folder/name.log."""
-    command = ["vvp", "-n", str(vvp), *plusargs]
-    bench.log(" ".join(command))
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{name}: vvp took longer than {RUN_LIMIT_S} s") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
+    code, output = _run(["vvp", "-n", str(vvp), *plusargs], folder, f"{name}.log", name)
     for line in output.splitlines():
         bench.log(line)
-    if done.returncode != 0:
-        raise LogicError(f"{name}: vvp failed ({done.returncode})")
+    if code != 0:
+        raise LogicError(f"{name}: vvp failed ({code})")
     if "SDF ERROR" in output:
         raise LogicError(f"{name}: the clock-path delays were not annotated")
     return output

@@ -59,6 +59,7 @@ class MacroRun:
     codes: list = None           # trim code of each cycle, stepped in the precharge before it
     vrefs: list = None           # VREF of each cycle, stepped likewise
     joint: str = "."             # '_' where the channel is a flat extraction
+    sequencer: object = None     # the sequencer's netlist, bench.SEQ_NETLIST unless given
 
     def deck(self, header, corner):
         clock = bench.Clock(self.period, start=SETTLE)
@@ -95,11 +96,11 @@ class MacroRun:
         for row, (data, care) in (self.storage or {}).items():
             body += storage_ic(f"xdut.xarr.xc{row}", data, care)
         body = [line.replace("{vdd}", f"{self.vdd:g}") for line in body]
-        saves = (["v(clk)", "v(vref)", "v(xdut.vbp)"] + [f"v({name})" for name in outputs]
+        saves = (["v(clk)", "v(vref)", "v(xdut.vbp)", "v(xdut.sen)"] + [f"v({name})" for name in outputs]
                  + [f"i(vm_{b})" for b in BRANCHES])
         for row in range(ROWS):
             saves += [f"v(xdut.flag_{row})"] + search.side_probes(f"xdut.xch{row}", self.joint)
-        includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
+        includes = bench.cell_includes(corner) + [self.sequencer or bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
                                                   bench.CIRCUIT / "tcam16x16.sp"]
         deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
                           stop=clock.fall(len(self.cycles) - 1) + OUTPUT_VALID + 0.5e-9, saves=saves)

@@ -29,11 +29,13 @@ BLOCK_WIRE = "15.55f"        # as the macro's wires on se, clr, pre, srcon, vbp,
 SEN_WIRE = "60f"
 LINE_CODES = (15, 10, 5, 0)  # one search each in the lines deck
 LOW_LEVEL = 0.10             # ramp fit from here to VREF
-# Latch overdrives: a coarse pass about VREF and a fine one about its
-# bracket find the trip point to 0.5 mV; a third pass about that point gives
-# the delays.
-COARSE = (-0.3, -0.1, -0.05, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.05, 0.1, 0.3)
-FINE = tuple(step * 1e-3 for step in range(-5, 6))
+# Latch overdrives: a coarse pass about VREF brackets the trip point, passes
+# of twelve levels spread over the bracket narrow it to 0.5 mV, and a last
+# pass about that point gives the delays.
+COARSE = (-0.3, -0.1, -0.05, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.05, 0.1, 0.2, 0.3)
+FINE_LEVELS = 12
+TRIP_RESOLUTION = 0.5e-3
+FINE_PASSES = 4
 DRIVES = (-0.3, -0.03, -0.003, 0.002, 0.004, 0.008, 0.016, 0.03, 0.1, 0.3)
 FIT_SMALL = 0.031            # latch overdrives up to this take part in the log fit
 OTHER_CHANNELS = 15          # the macro's other channels, as load on the shared nets
@@ -71,14 +73,24 @@ def detector_fit(slopes, delays):
     return float(v_fire), float(t_detect)
 
 
-def trip_offset(overdrives, flags):
-    """Latch trip point less VREF: midway between the highest overdrive that
-    left the flag low and the lowest that set it."""
+def trip_bracket(overdrives, flags):
+    """(highest overdrive that left the flag low, lowest that set it)."""
     low = [o for o, f in zip(overdrives, flags) if not f]
     high = [o for o, f in zip(overdrives, flags) if f]
     if not low or not high or max(low) >= min(high):
         raise FitError(f"flags do not change sign once over the overdrives: {list(zip(overdrives, flags))}")
-    return (max(low) + min(high)) / 2
+    return max(low), min(high)
+
+
+def trip_offset(overdrives, flags):
+    """Latch trip point less VREF: midway across trip_bracket()."""
+    return sum(trip_bracket(overdrives, flags)) / 2
+
+
+def inside(bracket, count=FINE_LEVELS):
+    """count levels spread evenly inside a bracket, ends excluded."""
+    low, high = bracket
+    return [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
 
 
 def latch_fit(overdrives, delays, offset, small=FIT_SMALL):
@@ -312,11 +324,18 @@ def read_latches(waves, vdd, overdrives):
 SEQ_WORD_LINES = 17
 
 
+# The sequencer's 93 flops and latches leave its operating point to gmin and
+# source stepping, which failed at several supplies and temperatures of the
+# model's window record (ss -40 C at 1.20 V, ff at 1.08 and 1.20 V). The
+# deck starts from zero instead, its supply ramped before the reset cycle.
+SUPPLY_RAMP = 1e-9
+
+
 def sequencer_deck(corner):
     """Cycle 0 resets, 1 writes word 0, 2 searches."""
     clock = bench.Clock(PERIOD, start=SETTLE)
     kinds = ["reset", "write", "search"]
-    body = ["vsupply vpwr 0 {vdd}"]
+    body = [f"vsupply vpwr 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})"]
     body += bench.pin_source("clk", "clk", clock.events(len(kinds) + 1), 0, corner.vdd)
     levels = {"rst_n": [0, 1, 1], "cmd_write": [0, 1, 0], "cmd_search": [0, 0, 1]}
     for pin, values in levels.items():
@@ -338,7 +357,7 @@ def sequencer_deck(corner):
     includes = bench.cell_includes(corner) + [bench.SEQ_NETLIST]
     deck = bench.Deck("model parameters: sequencer clock cells", corner.header.read_text(), includes,
                       expand(body, corner.vdd), stop=clock.fall(len(kinds) - 1) + 1.5e-9,
-                      step=20e-12, saves=[f"v({node})" for node in nodes])
+                      step=20e-12, saves=[f"v({node})" for node in nodes], uic=True)
     return deck, clock
 
 
@@ -453,10 +472,17 @@ def extract(corner, folder):
     searches = read_lines(bench.run(deck, folder, "lines"), clock, corner.vdd)
 
     flags, _ = read_latches(bench.run(latch_deck(corner, COARSE), folder, "latches_coarse"), corner.vdd, COARSE)
-    centre = trip_offset(COARSE, flags)
-    fine = [centre + drive for drive in FINE]
-    flags, _ = read_latches(bench.run(latch_deck(corner, fine), folder, "latches_fine"), corner.vdd, fine)
-    trip = trip_offset(fine, flags)
+    bracket = trip_bracket(COARSE, flags)
+    for step in range(FINE_PASSES):
+        if bracket[1] - bracket[0] <= 2 * TRIP_RESOLUTION:
+            break
+        levels = [bracket[0]] + inside(bracket) + [bracket[1]]
+        flags, _ = read_latches(bench.run(latch_deck(corner, levels), folder, f"latches_fine{step}"),
+                                corner.vdd, levels)
+        bracket = trip_bracket(levels, flags)
+    if bracket[1] - bracket[0] > 2 * TRIP_RESOLUTION:
+        raise FitError(f"trip point still between {bracket[0]:g} and {bracket[1]:g} V after {FINE_PASSES} passes")
+    trip = sum(bracket) / 2
     overdrives = [trip + drive for drive in DRIVES]
     flags, delays = read_latches(bench.run(latch_deck(corner, overdrives), folder, "latches"), corner.vdd,
                                  overdrives)

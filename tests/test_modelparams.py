@@ -207,3 +207,18 @@ def test_params_garbled_or_cut_fail(tmp_path, damage):
     path.write_text(damage(mp.params_text({name: 1.0 for name in mp.NAMES}, "typ")))
     with pytest.raises(mp.FitError):
         mp.read_params(path)
+
+
+def test_trip_bracket_and_levels_inside_it():
+    assert mp.trip_bracket([0.05, 0.03, 0.1], [True, False, True]) == (0.03, 0.05)
+    levels = mp.inside((0.03, 0.05), 3)
+    assert levels == pytest.approx([0.035, 0.04, 0.045])
+    assert all(0.03 < level < 0.05 for level in mp.inside((0.03, 0.05)))
+
+
+def test_an_sdf_error_fails_the_run_although_vvp_exits_0(tmp_path):
+    source = tmp_path / "sdf_error.sv"
+    source.write_text('module sdf_error; initial $display("SDF ERROR: made up for the test"); endmodule\n')
+    vvp = logic.compile_bench("sdf_error", [source], tmp_path / "none.sdf", tmp_path, "sdf_error")
+    with pytest.raises(logic.LogicError, match="not annotated"):
+        logic.run_bench(vvp, [], tmp_path, "sdf_error")
