@@ -12,6 +12,7 @@ include synth/seq.mk
 include layout/layout.mk
 include benches/logic/logic.mk
 include flow/flow.mk
+include benches/montecarlo.mk
 
 # generated netlists
 netlists: circuit/tcam_array.sp circuit/tcam16x16.sp circuit/tcam_slice.sp

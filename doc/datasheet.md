@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-tcam16x16 is a 16-word by 16-bit ternary CAM hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C). One search per clock compares KEY with every stored word and returns all match flags at the falling edge of the same clock. A word is stored as data and care bits; a care bit of 0 stores don't-care. Match lines are sensed by a current race, trimmed by a 4-bit code that the tester procedure of section 5 picks once per die. The sense latch of each word is a clocked double-tail latch with a PMOS input pair, not the StrongARM the specification names (section 10).
+tcam16x16 is a 16-word by 16-bit ternary CAM hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C). One search per clock compares KEY with every stored word and returns all match flags at the falling edge of the same clock. A word is stored as data and care bits; a care bit of 0 stores don't-care. Match lines are sensed by a current race, trimmed by a 4-bit code that the tester procedure of section 5 picks once per die. The sense latch of each word is a clocked double-tail latch with a PMOS input pair, not the StrongARM the specification names (section 13).
 
 ## 2. Pins
 
@@ -47,7 +47,7 @@ The table below gives the characteristics at the five corners, on transistors wi
 | VREF excursion through a decision, plain (mV) | 6.0 | 6.6 | 6.9 | 9.0 | 4.6 |
 | untrimmed margin, code 8 (mV) | 272.9 | 210.4 | 237.0 | 270.9 | 246.2 |
 
-Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run. With the extracted channel in every row of the trim slice and under the whole macro (clean-clone CI run of commit 61cd39a), the five corners' 25 trim runs also read no wrong flag (margins 217.0 to 262.2 mV, worst timing slack 0.149 ns at ss 1.08 V -40 C, sample 2), and the whole macro read no wrong flag at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C with search delays of 2.273, 2.397 and 1.928 ns; at typical its run stopped in its first nanosecond, and at ff 1.32 V 85 C the bench voided its run for a singular-matrix warning inside the operating point's gmin stepping, which it now accepts when the stepping completes (section 11).
+Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run. With the extracted channel in every row of the trim slice and under the whole macro (clean-clone CI run of commit 61cd39a), the five corners' 25 trim runs also read no wrong flag (margins 217.0 to 262.2 mV, worst timing slack 0.149 ns at ss 1.08 V -40 C, sample 2), and the whole macro read no wrong flag at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C with search delays of 2.273, 2.397 and 1.928 ns; at typical its run stopped in its first nanosecond, and at ff 1.32 V 85 C the bench voided its run for a singular-matrix warning inside the operating point's gmin stepping, which it now accepts when the stepping completes (section 13).
 
 ## 5. Trim procedure
 
@@ -103,7 +103,7 @@ The table below gives the extracted wiring (capacitance only, Magic, summed per 
 | ml (match line inside the cell) | 11.64 | 7.54 |
 | seb / sek (latch clock, dummy clock) | 5.69 / 3.26 | 13.47 / 7.98 |
 
-The channel bench (signoff/tcam_channel.toml) puts the extraction in every row of the trim slice, trims the die at 1.08 V 85 C and judges it at the corner. With the first drawing the plain die at ss 1.08 V -40 C read 3 wrong flags at the tester's code; with this drawing and the delayed flag capture (section 3) it reads none, with 0.149 ns of timing slack on the worst of four samples (channel bench and trim bench on the extraction, clean-clone CI runs of commits 61cd39a and f8235dd). In the run of f8235dd the channel bench's 20 runs read no wrong flag, and its worst one-mismatch margin was 217.0 mV (ff 1.32 V 85 C, sample 1); DRC and LVS are clean and the extraction holds 194.8 fF of wiring. The extraction is not under the array in the macro's configuration (section 11).
+The channel bench (signoff/tcam_channel.toml) puts the extraction in every row of the trim slice, trims the die at 1.08 V 85 C and judges it at the corner. With the first drawing the plain die at ss 1.08 V -40 C read 3 wrong flags at the tester's code; with this drawing and the delayed flag capture (section 3) it reads none, with 0.149 ns of timing slack on the worst of four samples (channel bench and trim bench on the extraction, clean-clone CI runs of commits 61cd39a and f8235dd). In the run of f8235dd the channel bench's 20 runs read no wrong flag, and its worst one-mismatch margin was 217.0 mV (ff 1.32 V 85 C, sample 1); DRC and LVS are clean and the extraction holds 194.8 fF of wiring. The extraction is not under the array in the macro's configuration (section 13).
 
 ![Sense channel layout](channel_layout.png)
 
@@ -111,7 +111,63 @@ The channel bench (signoff/tcam_channel.toml) puts the extraction in every row o
 
 Each block's shortest deck was run once outside CI (benches/blocks/crossings) at fs 1.08 V 85 C and -40 C, ff 1.08 V 85 C, ff 1.32 V -40 C, and with the passives at the far corner from the transistors (typical with wcs and with bcs, ss with bcs, ff with wcs). Apart from the case below, no deck stopped, and the two that check themselves (the latch's and the detector's, whose checks include the detector never firing before the replica line passes VREF) pass at every one of these conditions. The source deck's compliance sweep stopped at 1.0 V and found no limit at ff 1.32 V -40 C, where the compliance is 1.007 V; it now sweeps to 1.3 V. The channel deck, a 16-code sweep of three rows with the sense enable, was left out: it takes about 20 CPU-minutes a corner, and its blocks have their own decks here. At ff 1.08 V 85 C the sequencer's smoke deck reached its operating point only by source stepping, after a singular matrix at two capture flops' internal nodes, and the block run voids it; this is open. The figures of every run are in doc/crossings.md, written by benches/blocks/crossings_table.py from the runs' logs (commit of this datasheet).
 
-## 11. Limits of use
+## 11. Real-number model
+
+The analog part of the macro (array, match lines, sources, replica detector and latches) has a real-number SystemVerilog model, model/tcam_model.sv. model/tcam16x16_model.sv puts it under the sequencer's RTL at the macro's logic pins, so the benches drive it as they drive the transistors. The model is event-driven and computes each crossing in closed form:
+
+| quantity | equation |
+|---|---|
+| source current | I = i_code[TRIM] |
+| matched line, from t_release after SEN rise | V = I t / C_ML, at most v_top |
+| line with n mismatches | V = (I R_stack / n) (1 - exp(-t n / (R_stack C_ML))) |
+| sense enable | t_detect after the replica line (C_RML) passes VREF + v_fire |
+| latch decision, at SE | flag = V > VREF + v_offset, after t_latch + tau_latch ln(max(1, v_latch / abs(overdrive))) |
+| DONE | the replica's own decision; flags cleared t_clear after SEN rise |
+
+The parameters come from block simulations at the same corner, made by tcam/modelparams.py inside every bench that uses them. The sources at every code are simulated with the line held at VREF, and a sweep of the line gives v_top. A matched, a one-mismatch and a replica word of sixteen cells with their channels, the SE generator and fifteen more channels as load are searched at codes 15, 10, 5 and 0. C_ML and C_RML come from the ramps, R_stack from the one-mismatch level at SE, and v_fire and t_detect from a straight-line fit of the detector's delay against 1 / ramp. The latch is simulated at set overdrives in three passes, which find its trip point to 0.5 mV and then fit the log law on the side that sets the flag. The sequencer's clock cells are simulated on the macro's loads and written as an SDF. The table below gives the parameters at typical (modelparams bench, signoff sim of commit COMMIT_MODEL).
+
+| parameter | typical |
+|---|---|
+| source current at code 8; step per code | 54.02 uA; 1.854 uA |
+| C_ML; C_RML | 76.9 fF; 90.7 fF |
+| R_stack; R_stack C_ML | 1.989 kOhm; 153 ps |
+| one-miss level at code 8, I R_stack (own row miss_level_budget, at most VREF - 230 mV) | 107.5 mV |
+| v_fire; t_detect | 48.0 mV; 246.9 ps |
+| latch trip point above VREF; t_latch; tau_latch | 25.0 mV; 167.8 ps; 14.5 ps |
+
+**Agreement.** The model bench (benches/model.py) writes two words an idle cycle apart and searches them twice at code 8, on the model and on the whole macro's transistors at the same corner. Its figure is the slowest latched decision of the written words and the replica. At typical the model gives MODEL_DELAY ns and the transistors TRANSISTOR_DELAY ns, an error of MODEL_ERROR % (row model_agreement, at most 15 %; RUN_MODEL). Neither run read a wrong flag.
+
+**Limits of the model.** The parameters are taken at VREF = 0.40 V, and the tester's miss step at VREF - 0.2 V reuses them. Every user word has the same C_ML and R_stack, with no mismatch, no kick-back and no VBP or VREF movement. The latch delay is fitted on the side that sets the flag, whose decisions are the later ones.
+
+**Windows over supply and temperature.** `make model-windows` runs the tester's two steps (section 5) on the model at every code, for each process corner at 1.08, 1.20 and 1.32 V and -40, 25 and 85 C, each point with its own block simulations. The table it writes is doc/model-windows.md. WINDOWS_SUMMARY
+
+![Codes passing both steps on the model at each corner's own supply and temperature](model_windows.png)
+
+![The model's search delay at code 8 against supply and temperature](model_delay.png)
+
+## 12. Sequencer logic and flow
+
+**Logic bench.** benches/logic/seqbench.sv is a self-checking bench around tcam16x16_model. It writes words, then searches with every kind of hit and miss: all-match, a single-bit miss in every column, all don't-care, adjacent-word misses, several hits and the reserved word. It also covers refused commands, a reset in mid-stream, a missed DONE (forced in the bench), back-to-back searches and writes alternating with searches. It checks MATCH, MATCH_RSV and ERR every cycle against its own reference, and counts unknown values as failures. In the sign-off (seqbench bench) the model's parameters come from the block simulations at typical. The clock-path delays are the rounded typical ones of tests/seq/tcam_seq_delays.sdf, because the bench writes words back to back (section 13). It reads SEQBENCH_FAILURES failures in SEQBENCH_CHECKS checks (row logic_bench; RUN_SEQBENCH). `make seq-test` and `make seq-test-gate` run the same bench with round parameters on the RTL and on the synthesised gate netlist.
+
+**Reset.** benches/logic/seqreset.sv starts the RTL and the gate netlist with every register unknown, applies one or two reset cycles, and checks every output of the sequencer and of the macro model at 16 points in the following cycles. It found SEQRESET_UNKNOWN unknown output bits (row logic_reset; RUN_SEQRESET). With no reset cycle it finds 66 on each netlist.
+
+**Planted faults.** The flag capture clocked from CLK instead of the inverted clock (tests/faults/flags_on_wrong_edge.patch) makes the logic bench read 122 failures. The compare stack's y-side storage device drawn at 0.3 um instead of 1.2 um (tests/faults/compare_device_narrow.patch) raises R_stack to 4.29 kOhm and the model's one-miss level to 231.6 mV, over the 170 mV budget (signoff sim on a patched copy, commit COMMIT_MODEL).
+
+**Stock flow.** The sequencer is placed and routed from its RTL by the kit's stock OpenROAD flow for ihp-sg13g2 (flow bench, flow/run.py with flow/config.mk and flow/constraint.sdc; `make flow`). It sits on a 140 um by 140 um die, whose 100 um core the power ring needs. Timing is closed at 200 MHz at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate on cell and net delays. The outputs carry the gate and wire loads of the blocks they drive (SEN 0.11 pF, WCLK 0.13 pF, KEYQ, WX and WY 18 fF, SEL 20 fF, from the gate areas in circuit/ and 0.24 fF/um of wire), and the macro's required times are set on them. SEN and WCLK must arrive within 0.65 ns of the clock edge, KEYQ 0.4 ns and SEL, WX and WY 0.65 ns before CLK rise, and MATCH and ERR 2.0 ns after CLK fall. The table below gives the routed block's figures (RUN_FLOW).
+
+| figure | slow corner | fast corner |
+|---|---|---|
+| worst setup slack (row flow_setup_slack, at least 0) | FLOW_SETUP_SLOW ns | FLOW_SETUP_FAST ns |
+| worst hold slack (row flow_hold_slack, at least 0) | FLOW_HOLD_SLOW ns | FLOW_HOLD_FAST ns |
+| violations left by the detailed router (row flow_route_violations) | FLOW_VIOLATIONS | |
+
+The routed block has 398 cells, 24 of them clock-tree buffers and about 90 repair buffers, and the run takes 83 s on two cores. The flow keeps the instantiated clock cells: CLK itself drives only its eight clock-gate and inverter pins with no tree, and trees are built on the inverted clock, the latch enable, the valid clock and the capture clock alone. Without this, the stock tree put SEN 0.7 ns late. One arc is cut in the SDC, the latch enable's input from WCLK. Without the cut, the timer closes the address and data latches at WCLK rise and asks the pins for a 0.7 ns hold. The latches' hold until WCLK falls is therefore not timed by the flow, and the logic bench and the seq_valid block deck cover it instead.
+
+**Routed against synthesised netlist.** `make routed-sen` converts the routed netlist (cells only, no wire parasitics) to SPICE with synth/json2spice.py and runs the whole macro at ss 1.08 V 85 C, code 6, once with each netlist (routed_sen bench). CLK to SEN at the SE generator was 0.320 ns with the synthesised netlist and 0.316 ns with the routed one, and the search delay 2.117 ns and 2.110 ns, with no wrong flag in either run (commit 753cace). The routed netlist's clock tree and repair buffers leave the search path as it was: its SEN path is the same instantiated clock gate and buffer.
+
+**Gate netlists in SPICE.** The sequencer's SPICE netlist is written by synth/json2spice.py from Yosys's JSON, not by Yosys's own write_spice. write_spice orders each cell's pins as the Liberty file does (buf_8 as A X, lgcp_1 as CLK GATE GCLK), where the kit's subcircuits put the output first, and it gives neither the cells nor the top their supply pins. json2spice takes each cell's pin order from the kit's subcircuit lines, appends the supplies, fixes the top's port order, and refuses unknown cells and constants.
+
+## 13. Limits of use
 
 The macro is not signed off. The following are not met or not built, as signoff/pending lists them:
 
@@ -122,9 +178,10 @@ The macro is not signed off. The following are not met or not built, as signoff/
 - The sense latch is a clocked double-tail latch, not the StrongARM the specification names: a PMOS-input StrongARM set its flag 510 to 521 ps after SE at ss 1.08 V -40 C and 242 ps at typical, against 351 and 182 ps for the double-tail latch (sa block bench and its StrongARM trial decks).
 - The replica detector answers 0.32 to 0.37 ns after its threshold at ss 1.08 V (section 4 gives the resulting slack), against the 0.25 ns aimed at.
 - At ff 1.08 V 85 C the sequencer's smoke deck finds its operating point only by source stepping, after a singular matrix at two capture flops' internal nodes (section 10).
-- The real-number model, the sequencer's bench around it, its reset test as a sign-off bench and the stock flow are not built.
+- The real-number model takes its parameters at VREF = 0.40 V alone and has no mismatch (section 11). With the clock delays measured on transistors, back-to-back writes set the wrong valid bit in RTL, whose address latches and decoder have no delay, so the logic bench runs on the rounded typical clock delays (design notes, section 9).
+- The long Monte Carlo with the kit's statistical models is LONG_MC_STATE.
 - The sign-off's simulation takes more than the 200 CPU-minutes aimed at (README, section 2).
 
-## 12. Verification
+## 14. Verification
 
 Each figure of section 4 names the bench that made it. The benches are command benches of signoff/tcam16x16.toml, run by `signoff run` at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Every bench first trims its die on the trim slice at 1.08 V and 85 C, with the corner's process and the same mismatch seed, and then judges the die at the corner's own supply and temperature.
