@@ -323,24 +323,14 @@ def main():
     pool = ProcessPoolExecutor(arguments.workers)
 
     # worst supply and temperature of each figure
-    extremes = rsm_bench.EXTREMES
-    nominal = list(pool.map(rsm_bench.simulate, [(corner, f"ext{i}", v, t, None) for i, (v, t) in enumerate(extremes)]))
-    worst_condition = {}
-    for figure, sign in FIGURES.items():
-        index = max(range(len(extremes)), key=lambda i: sign * nominal[i][figure])
-        worst_condition[figure] = extremes[index]
-        bench.log(f"{figure}: worst at {extremes[index][0]} V {extremes[index][1]} C")
+    worst_condition = rsm_bench.worst_conditions(pool, corner)
     conditions = sorted(set(worst_condition.values()))
 
     # surfaces and each figure's 3-sigma prediction
-    design = rsm.central_composite()
-    runs = {}
-    for vdd, temp in conditions:
-        jobs = [(corner, f"ccd_{vdd}_{temp}_{i}", vdd, temp, point) for i, point in enumerate(design)]
-        runs[(vdd, temp)] = list(pool.map(rsm_bench.simulate, jobs))
+    surfaces = rsm_bench.fit_surfaces(pool, corner, worst_condition)
     surface_worst = {}
     for figure, sign in FIGURES.items():
-        surface = rsm.Surface.fit(design, [run[figure] for run in runs[worst_condition[figure]]])
+        surface = surfaces[figure]
         vector = surface.worst_vector(sign)
         surface_worst[figure] = surface(vector)[0]
         bench.log(f"{figure} vector " + ", ".join(f"{a} {v:+.2f}" for a, v in zip(rsm.AXES, vector))

@@ -39,6 +39,28 @@ def trimmed_window(job):
         return 0
 
 
+def worst_conditions(pool, corner):
+    """{figure: (vdd, temp)} where each figure is worst at the nominal die."""
+    nominal = list(pool.map(simulate, [(corner, f"ext{i}", v, t, None) for i, (v, t) in enumerate(EXTREMES)]))
+    worst_condition = {}
+    for figure, sign in FIGURES.items():
+        index = max(range(len(EXTREMES)), key=lambda i: sign * nominal[i][figure])
+        worst_condition[figure] = EXTREMES[index]
+        bench.log(f"{figure}: worst at {EXTREMES[index][0]} V {EXTREMES[index][1]} C")
+    return worst_condition
+
+
+def fit_surfaces(pool, corner, worst_condition):
+    """{figure: Surface} from a central composite design at each worst condition."""
+    design = rsm.central_composite()
+    runs = {}
+    for vdd, temp in sorted(set(worst_condition.values())):
+        jobs = [(corner, f"ccd_{vdd}_{temp}_{i}", vdd, temp, point) for i, point in enumerate(design)]
+        runs[(vdd, temp)] = list(pool.map(simulate, jobs))
+    return {figure: rsm.Surface.fit(design, [run[figure] for run in runs[worst_condition[figure]]])
+            for figure in FIGURES}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--monte-carlo", type=int, default=10)
@@ -48,22 +70,11 @@ def main():
     pool = ProcessPoolExecutor(arguments.workers)
 
     # external noise: worst supply and temperature of each figure
-    nominal = list(pool.map(simulate, [(corner, f"ext{i}", v, t, None) for i, (v, t) in enumerate(EXTREMES)]))
-    worst_condition = {}
-    for figure, sign in FIGURES.items():
-        index = max(range(len(EXTREMES)), key=lambda i: sign * nominal[i][figure])
-        worst_condition[figure] = EXTREMES[index]
-        bench.log(f"{figure}: worst at {EXTREMES[index][0]} V {EXTREMES[index][1]} C")
+    worst_condition = worst_conditions(pool, corner)
     conditions = sorted(set(worst_condition.values()))
 
     # internal noise: central composite design at each condition
-    design = rsm.central_composite()
-    runs = {}
-    for vdd, temp in conditions:
-        jobs = [(corner, f"ccd_{vdd}_{temp}_{i}", vdd, temp, point) for i, point in enumerate(design)]
-        runs[(vdd, temp)] = list(pool.map(simulate, jobs))
-    surfaces = {figure: rsm.Surface.fit(design, [run[figure] for run in runs[worst_condition[figure]]])
-                for figure in FIGURES}
+    surfaces = fit_surfaces(pool, corner, worst_condition)
 
     # each figure's 3-sigma vector: predicted, simulated, and trimmed
     vectors = {figure: surfaces[figure].worst_vector(sign) for figure, sign in FIGURES.items()}

@@ -35,7 +35,7 @@ Findings R1 to R12 were made on the plan before any circuit existed, by working 
      - After reset, MATCH shows the latches' power-up state, and a missed deadline repeats the last flags with no ERR.
      - stale flags
      - SR flags cleared at SEN; MATCH captured at CLK fall only after a search and only with DONE, else ERR.
-     - The sequencer's Icarus bench (reset then writes, rewrite, refused command, missed DONE, a cycle with no search); the macro bench reads MATCH, MATCH_RSV and ERR after every cycle.
+     - The sequencer's logic bench on the real-number model (seqbench, row logic_bench: reset in mid-stream, writes, refused commands, a missed DONE forced in the bench, back-to-back searches) and its reset test (seqreset, row logic_reset); the macro bench reads MATCH, MATCH_RSV and ERR after every cycle.
    * - R5
      - The slice lacked the macro's loads, so its SE came 30 to 80 ps early and its code sat at the macro's timing edge.
      - code that fails on the macro
@@ -45,7 +45,7 @@ Findings R1 to R12 were made on the plan before any circuit existed, by working 
      - The sequencer's 0.2 ns budget was below a flop's own clock-to-output (0.39 ns slow).
      - search delay over budget
      - Key latches open while CLK is low, clock-gate enables decoded from the pins, a buffered SEN gate.
-     - macro.search_delay_ns at every corner.
+     - macro.search_delay_ns at every corner; the routed sequencer's setup and hold slack in the stock flow (flow bench, rows flow_setup_slack and flow_hold_slack) with SEN due 0.65 ns after CLK.
    * - R7
      - SEN and a registered key launched from one edge: a word that matches only the new key reaches the latch late.
      - wrong flag on adjacent searches

@@ -121,8 +121,12 @@ module tcam_model (
       if (!(i_code[code] > 0.0)) $fatal(1, "tcam_model: %s: i_code_%0d must be above 0", path, code);
     if (!(c_ml > 0.0 && c_rml > 0.0 && r_stack > 0.0 && v_latch > 0.0))
       $fatal(1, "tcam_model: %s: c_ml, c_rml, r_stack and v_latch must be above 0", path);
-    if (t_release < 0.0 || t_clear < 0.0 || t_detect < 0.0 || t_latch < 0.0 || tau_latch < 0.0)
+    // t_release may be slightly negative: at ff the lines' ramps, drawn
+    // back to 0 V, start just ahead of SEN's midpoint.
+    if (t_clear < 0.0 || t_detect < 0.0 || t_latch < 0.0 || tau_latch < 0.0)
       $fatal(1, "tcam_model: %s: times must not be negative", path);
+    if (t_release + replica_crossing(i_code[CODES - 1]) <= 0.0)
+      $fatal(1, "tcam_model: %s: t_release puts the replica's crossing before SEN", path);
   endtask
 
   // ==========================================================================

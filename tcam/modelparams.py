@@ -275,18 +275,23 @@ LATCH_CLEAR, LATCH_SE = 1.0e-9, 1.6e-9
 
 
 def latch_deck(corner, overdrives):
-    body = ["vsupply vpwr 0 {vdd}", f"v_vref vref_src 0 {VREF:g}", "r_vref vref_src vref 100",
-            f"cw_vref vref 0 {BLOCK_WIRE}",
+    """One latch per overdrive, each with its own VREF branch: on a shared
+    VREF node the latches' kick-back moved one another's trip points, and
+    a level's flag changed with the levels beside it."""
+    body = ["vsupply vpwr 0 {vdd}", f"v_vref vref_src 0 {VREF:g}",
             f"vclr clrin 0 pwl(0 0 {LATCH_CLEAR:g} 0 {LATCH_CLEAR + 50e-12:g} {{vdd}} "
             f"{LATCH_SE - 0.1e-9:g} {{vdd}} {LATCH_SE - 0.05e-9:g} 0)",
             f"vse sein 0 pwl(0 0 {LATCH_SE:g} 0 {LATCH_SE + 50e-12:g} {{vdd}})",
             "xbclr clr clrin vpwr 0 sg13g2_buf_4", "xbse se sein vpwr 0 sg13g2_buf_16",
             f"cw_se se 0 {BLOCK_WIRE}", f"cw_clr clr 0 {BLOCK_WIRE}"]
-    for index, drive in enumerate(overdrives):
-        body += [f"vml{index} mlp{index} 0 {VREF + drive:.6g}", f"rml{index} mlp{index} ml{index} 2k",
-                 f"cml{index} ml{index} 0 {OTHER_ML}",
-                 f"xsa{index} ml{index} vref se clr flag{index} vpwr 0 tcam_sa"]
-    body += [f"xsa{index} 0 vref se clr fl{index} vpwr 0 tcam_sa" for index in range(len(overdrives), 18)]
+    for index in range(18):
+        body += [f"r_vref{index} vref_src vref{index} 100", f"cw_vref{index} vref{index} 0 {BLOCK_WIRE}"]
+        if index < len(overdrives):
+            body += [f"vml{index} mlp{index} 0 {VREF + overdrives[index]:.6g}", f"rml{index} mlp{index} ml{index} 2k",
+                     f"cml{index} ml{index} 0 {OTHER_ML}",
+                     f"xsa{index} ml{index} vref{index} se clr flag{index} vpwr 0 tcam_sa"]
+        else:
+            body.append(f"xsa{index} 0 vref{index} se clr fl{index} vpwr 0 tcam_sa")
     saves = ["v(se)"]
     for index in range(len(overdrives)):
         saves += [f"v(flag{index})", f"v(xsa{index}.mb)", f"v(xsa{index}.xb)"]

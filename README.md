@@ -78,11 +78,13 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sequencer netlist and runs the main job: the whole macro on transistors at the typical corner, trimmed on the slice first, with the writes, searches, wrong flags and search delay printed |
-| `make test` | the build from source (sequencer netlist, generated netlists, the channel's GDS), unit tests, the sequencer's Icarus bench, the own LU.b and wide-metal check of the channel, then `signoff run` on each configuration in signoff/ and the CPU-minutes |
+| `make test` | the build from source (sequencer netlist, generated netlists, the channel's GDS), unit tests, the sequencer's logic bench on the model in Icarus (RTL and gate netlist), the own LU.b and wide-metal check of the channel, then `signoff run` on each configuration in signoff/ and the CPU-minutes |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Icarus Verilog, KLayout's Python module (klayout, installed by .ci/run), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. A row not yet met stands in signoff/pending with its best figure and reason, and is printed by every CI run.
+Records too long for CI are make targets, each with its result in doc/: `make trim-macro` (the tester's trim on the whole macro), `make model-windows` (the model's trim windows over supply and temperature, doc/model-windows.md), `make monte-carlo` (200 dies from the kit's statistical models against the response surfaces, doc/monte-carlo.md) and `make routed-sen` (the routed sequencer in the whole macro).
+
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module (klayout, installed by .ci/run), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. A row not yet met stands in signoff/pending with its best figure and reason, and is printed by every CI run.
 
 ## 4. Layout of the project
 
@@ -91,8 +93,10 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | circuit/ | hand-written SPICE blocks, one per file, and gen_netlists.py with its generated array, macro top and trim slice |
 | rtl/, synth/ | the sequencer and its Yosys synthesis to kit cells (synth/seq.mk) |
 | tcam/ | trim procedure, measurements, test pattern, response surfaces and bench drivers (Python) |
-| benches/ | command benches run by signoff (macro, trim, power, rsm) and block decks (benches/blocks, run with benches/blocks/run) |
+| benches/ | command benches run by signoff (macro, trim, power, rsm, model, modelparams, seqbench, seqreset), recorded benches (trim_macro, model_windows, routed_sen, long_mc), the logic benches (benches/logic) and block decks (benches/blocks, run with benches/blocks/run) |
+| model/ | the real-number SystemVerilog model of the array and channels, and the macro model under the sequencer's RTL |
+| flow/ | the sequencer through the kit's stock OpenROAD flow (run.py, config.mk, constraint.sdc) |
 | layout/ | the channel's klayout.db script, its own rule check (rules.py) and layout.mk |
 | signoff/ | sign-off configurations of the macro and the drawn channel, the locked limits and the pending list |
-| tests/ | unit tests (pytest), the sequencer bench (tests/seq), test inputs (tests/cases) and planted faults (tests/faults) |
+| tests/ | unit tests (pytest), the sequencer bench's clock delays (tests/seq), test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, design notes and the design review record |

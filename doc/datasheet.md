@@ -84,7 +84,17 @@ The sources now stop as SE fires instead of after DONE, the detector's first sta
 
 ## 7. Variation method
 
-Search delay, one-mismatch margin and slice power each get a quadratic response surface over four process shifts: NMOS and PMOS threshold and current factor, each in sigma units, where a shift of 3 moves that group of the kit's corner parameters from typical to its slow or fast corner. The kit's own statistical parameters were not used for the surfaces, because its corner sections move many correlated parameters together and a screened subset would have needed a two-level design of its own in CI; the four shifts span the kit's own corners. External noise is taken first: each figure is simulated at the four extremes of supply and temperature and takes its worst. Each figure's 3-sigma vector is found on its surface, simulated, and trimmed by the tester's procedure. The Monte Carlo comparison draws ten seeded points in the same space (rsm bench). In the clean-clone CI run of commit f8235dd, delay was worst at 1.08 V -40 C, margin at 1.08 V 85 C and power at 1.32 V 85 C; the vectors' windows were 16 (delay), 12 (margin) and 16 (power) codes, and the largest gap between a surface's worst case and the ten-draw Monte Carlo worst was 0.13 %. The long Monte Carlo with the kit's statistical models (200 samples) has not been run.
+Search delay, one-mismatch margin and slice power each get a quadratic response surface over four process shifts: NMOS and PMOS threshold and current factor, each in sigma units, where a shift of 3 moves that group of the kit's corner parameters from typical to its slow or fast corner. The kit's own statistical parameters were not used for the surfaces, because its corner sections move many correlated parameters together and a screened subset would have needed a two-level design of its own in CI; the four shifts span the kit's own corners. External noise is taken first: each figure is simulated at the four extremes of supply and temperature and takes its worst. Each figure's 3-sigma vector is found on its surface, simulated, and trimmed by the tester's procedure. The Monte Carlo comparison draws ten seeded points in the same space (rsm bench). In the clean-clone CI run of commit f8235dd, delay was worst at 1.08 V -40 C, margin at 1.08 V 85 C and power at 1.32 V 85 C; the vectors' windows were 16 (delay), 12 (margin) and 16 (power) codes, and the largest gap between a surface's worst case and the ten-draw Monte Carlo worst was 0.13 %. The long Monte Carlo (`make monte-carlo`, long_mc bench, run on the circuits of commit 753cace; record in doc/monte-carlo.md) draws 200 dies from the kit's own statistical models, global process and local mismatch together (seeds 1000 to 1199), and simulates each figure at its worst supply and temperature at the same fixed code 12. The table below compares each surface's worst case with the Monte Carlo worst.
+
+| figure | surface, 3-sigma vector | Monte Carlo worst | Monte Carlo mean, sigma | error |
+|---|---|---|---|---|
+| search delay, 1.08 V -40 C (ns) | 1.801 | 1.943 | 1.618, 0.107 | 7.3 % |
+| one-mismatch margin, 1.08 V 85 C (mV) | 160.6 | 94.8 | 191.7, 26.5 | 69.5 % |
+| slice power, 1.32 V 85 C (uW) | 1288 | 1312 | 1247, 17.8 | 1.8 % |
+
+The stretch row's 5 % is not met. The surfaces move the whole die, so they hold delay and power, but the margin's low tail is set by device mismatch, which the four shifts do not carry. Note that code 12 is not a tester's code: the one-mismatch line sits highest at high codes, and the specification's margin row is judged at each die's own trimmed code (section 4). All 600 runs gave a figure. In the kit's statistical file the PMOS mobility term (muew) has a malformed gauss() call and comes out at its mean for every seed, so PMOS mobility does not vary from die to die in this run.
+
+![One-mismatch margin at code 12 over the 200 samples](margin_mc.png)
 
 ## 8. Feedback loops and start-up
 
@@ -179,7 +189,7 @@ The macro is not signed off. The following are not met or not built, as signoff/
 - The replica detector answers 0.32 to 0.37 ns after its threshold at ss 1.08 V (section 4 gives the resulting slack), against the 0.25 ns aimed at.
 - At ff 1.08 V 85 C the sequencer's smoke deck finds its operating point only by source stepping, after a singular matrix at two capture flops' internal nodes (section 10).
 - The real-number model takes its parameters at VREF = 0.40 V alone and has no mismatch (section 11). With the clock delays measured on transistors, back-to-back writes set the wrong valid bit in RTL, whose address latches and decoder have no delay, so the logic bench runs on the rounded typical clock delays (design notes, section 9).
-- The long Monte Carlo with the kit's statistical models is LONG_MC_STATE.
+- The response surfaces do not predict the one-mismatch margin's Monte Carlo worst: 160.6 mV against 94.8 mV over 200 dies at code 12 (section 7).
 - The sign-off's simulation takes more than the 200 CPU-minutes aimed at (README, section 2).
 
 ## 14. Verification
