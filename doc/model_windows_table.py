@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-FOLDER = re.compile(r"^(?P<corner>[a-z]{2}_[0-9p]+V_m?\d+C)_temp_(?P<temp>-?\d+(\.\d+)?)_vdd_(?P<vdd>\d+(\.\d+)?)$")
+FOLDER = re.compile(r"^(?P<corner>[a-z]+_[0-9p]+V_m?\d+C)_temp_(?P<temp>-?\d+(\.\d+)?)_vdd_(?P<vdd>\d+(\.\d+)?)$")
 FIGURE = re.compile(r"^(window_codes|window_low|window_high|code|pass_code\d+|delay_code\d+_ns)\s*=\s*(\S+)\s*$")
 CODES = 16
 MID_CODE = 8
@@ -102,7 +102,8 @@ def plots(runs, folder):
     plt.close(figure)
 
     # delay at the mid code against supply and temperature
-    corners = sorted({corner for corner, _, _ in runs})
+    # corners of one process share their models under the sweep: one panel each
+    corners = sorted({corner.split("_")[0]: corner for corner, _, _ in sorted(runs, reverse=True)}.values())
     figure, axes = plt.subplots(1, len(corners), figsize=(2.2 * len(corners), 2.4), sharey=True)
     for axis, corner in zip(list(axes) if len(corners) > 1 else [axes], corners):
         for vdd in sorted({v for c, v, _ in runs if c == corner}):

@@ -60,3 +60,8 @@ def test_a_garbled_delay_fails(tmp_path):
     run(tmp_path, "typ_1p20V_25C_temp_25.0_vdd_1.20", "window_codes = 0\ndelay_code8_ns = 1.4.7\n")
     with pytest.raises(table.TableError):
         table.read_runs(tmp_path)
+
+
+def test_the_typical_corner_is_read(tmp_path):
+    run(tmp_path, "typ_1p20V_25C_temp_25.0_vdd_1.2", "window_codes = 16\nwindow_low = 0\nwindow_high = 15\n")
+    assert table.read_runs(tmp_path)[("typ_1p20V_25C", 1.2, 25.0)]["window_codes"] == 16

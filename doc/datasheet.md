@@ -134,7 +134,7 @@ The analog part of the macro (array, match lines, sources, replica detector and 
 | latch decision, at SE | flag = V > VREF + v_offset, after t_latch + tau_latch ln(max(1, v_latch / abs(overdrive))) |
 | DONE | the replica's own decision; flags cleared t_clear after SEN rise |
 
-The parameters come from block simulations at the same corner, made by tcam/modelparams.py inside every bench that uses them. The sources at every code are simulated with the line held at VREF, and a sweep of the line gives v_top. A matched, a one-mismatch and a replica word of sixteen cells with their channels, the SE generator and fifteen more channels as load are searched at codes 15, 10, 5 and 0. C_ML and C_RML come from the ramps, R_stack from the one-mismatch level at SE, and v_fire and t_detect from a straight-line fit of the detector's delay against 1 / ramp. The latch is simulated at set overdrives in three passes, which find its trip point to 0.5 mV and then fit the log law on the side that sets the flag. The sequencer's clock cells are simulated on the macro's loads and written as an SDF. The table below gives the parameters at typical (modelparams bench, signoff sim of commit COMMIT_MODEL).
+The parameters come from block simulations at the same corner, made by tcam/modelparams.py inside every bench that uses them. The sources at every code are simulated with the line held at VREF, and a sweep of the line gives v_top. A matched, a one-mismatch and a replica word of sixteen cells with their channels, the SE generator and fifteen more channels as load are searched at codes 15, 10, 5 and 0. C_ML and C_RML come from the ramps, R_stack from the one-mismatch level at SE, and v_fire and t_detect from a straight-line fit of the detector's delay against 1 / ramp. The latch is simulated at set overdrives in three passes, which find its trip point to 0.5 mV and then fit the log law on the side that sets the flag. The sequencer's clock cells are simulated on the macro's loads and written as an SDF. The table below gives the parameters at typical (block simulations of `make model-windows` at typical, 1.20 V, 25 C, commit 390c9b3).
 
 | parameter | typical |
 |---|---|
@@ -143,13 +143,13 @@ The parameters come from block simulations at the same corner, made by tcam/mode
 | R_stack; R_stack C_ML | 1.989 kOhm; 153 ps |
 | one-miss level at code 8, I R_stack (own row miss_level_budget, at most VREF - 230 mV) | 107.5 mV |
 | v_fire; t_detect | 48.0 mV; 246.9 ps |
-| latch trip point above VREF; t_latch; tau_latch | 25.0 mV; 167.8 ps; 14.5 ps |
+| latch trip point above VREF; t_latch; tau_latch | -1.7 mV; 163.2 ps; 13.4 ps |
 
 **Agreement.** The model bench (benches/model.py) writes two words an idle cycle apart and searches them twice at code 8, on the model and on the whole macro's transistors at the same corner. Its figure is the slowest latched decision of the written words and the replica. At typical the model gives MODEL_DELAY ns and the transistors TRANSISTOR_DELAY ns, an error of MODEL_ERROR % (row model_agreement, at most 15 %; RUN_MODEL). Neither run read a wrong flag.
 
 **Limits of the model.** The parameters are taken at VREF = 0.40 V, and the tester's miss step at VREF - 0.2 V reuses them. Every user word has the same C_ML and R_stack, with no mismatch, no kick-back and no VBP or VREF movement. The latch delay is fitted on the side that sets the flag, whose decisions are the later ones.
 
-**Windows over supply and temperature.** `make model-windows` runs the tester's two steps (section 5) on the model at every code, for each process corner at 1.08, 1.20 and 1.32 V and -40, 25 and 85 C, each point with its own block simulations. The table it writes is doc/model-windows.md. WINDOWS_SUMMARY
+**Windows over supply and temperature.** `make model-windows` runs the tester's two steps (section 5) on the model at every code, for each process corner at 1.08, 1.20 and 1.32 V and -40, 25 and 85 C, each point with its own block simulations. The table it writes is doc/model-windows.md. On the model every code passes both steps at all 45 points (doc/model-windows.md, commit 390c9b3). The transistors' windows are narrower: 14 codes at ss 1.08 V 85 C in the trim bench (section 4), and 0 to 9 on the whole macro at 1.08 V 85 C, typical process (section 5). The model's miss step uses parameters taken at VREF = 0.40 V with the line's settled level I R_stack, so it does not see what closes the transistors' window at VREF - 0.2 V, and the record is an upper bound on the window, not a prediction of its edge. Its delays, at code 8, run from 1.145 ns (ff, 1.32 V, 85 C) to 2.099 ns (ss, 1.08 V, -40 C).
 
 ![Codes passing both steps on the model at each corner's own supply and temperature](model_windows.png)
 
@@ -161,7 +161,7 @@ The parameters come from block simulations at the same corner, made by tcam/mode
 
 **Reset.** benches/logic/seqreset.sv starts the RTL and the gate netlist with every register unknown, applies one or two reset cycles, and checks every output of the sequencer and of the macro model at 16 points in the following cycles. It found SEQRESET_UNKNOWN unknown output bits (row logic_reset; RUN_SEQRESET). With no reset cycle it finds 66 on each netlist.
 
-**Planted faults.** The flag capture clocked from CLK instead of the inverted clock (tests/faults/flags_on_wrong_edge.patch) makes the logic bench read 122 failures. The compare stack's y-side storage device drawn at 0.3 um instead of 1.2 um (tests/faults/compare_device_narrow.patch) raises R_stack to 4.29 kOhm and the model's one-miss level to 231.6 mV, over the 170 mV budget (signoff sim on a patched copy, commit COMMIT_MODEL).
+**Planted faults.** The flag capture clocked from CLK instead of the inverted clock (tests/faults/flags_on_wrong_edge.patch) makes the logic bench read 122 failures. The compare stack's y-side storage device drawn at 0.3 um instead of 1.2 um (tests/faults/compare_device_narrow.patch) raises R_stack to 4.29 kOhm and the model's one-miss level to 231.6 mV, over the 170 mV budget (signoff sim of the modelparams bench on a patched copy of commit d6b05bb).
 
 **Stock flow.** The sequencer is placed and routed from its RTL by the kit's stock OpenROAD flow for ihp-sg13g2 (flow bench, flow/run.py with flow/config.mk and flow/constraint.sdc; `make flow`). It sits on a 140 um by 140 um die, whose 100 um core the power ring needs. Timing is closed at 200 MHz at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate on cell and net delays. The outputs carry the gate and wire loads of the blocks they drive (SEN 0.11 pF, WCLK 0.13 pF, KEYQ, WX and WY 18 fF, SEL 20 fF, from the gate areas in circuit/ and 0.24 fF/um of wire), and the macro's required times are set on them. SEN and WCLK must arrive within 0.65 ns of the clock edge, KEYQ 0.4 ns and SEL, WX and WY 0.65 ns before CLK rise, and MATCH and ERR 2.0 ns after CLK fall. The table below gives the routed block's figures (RUN_FLOW).
 
