@@ -47,6 +47,14 @@ Figures come from the runs named in the last column. **CI** is the clean-clone r
 | drawn channel in the trim slice: one-mismatch margin, worst of four samples (channel_mismatch_margin) | at least 150 mV | 217.0 mV (ff 1.32 V 85 C, sample 1); 247.8 to 262.2 mV at the two cold corners | CI, channel |
 | drawn channel in the trim slice: wrong flags at the tester's code (channel_matched_words, own row) | 0 | 0 in all 20 runs; worst timing slack 0.149 ns (ss 1.08 V -40 C, sample 2) | CI, channel |
 | slice's trim against the whole macro's, 1.08 V 85 C, typical die (R5) | within one code | codes 5 (slice) and 4 (macro); windows 0 to 11 and 0 to 9 | `make trim-macro`, commit 3f17648 |
+| real-number model's search delay against the transistors', typical, code 8 (model_agreement) | within 15 % | README_MODEL | CI, model |
+| one-miss line level I R_stack at code 8 from the model's block simulations (miss_level_budget, own row) | at most 170 mV | README_MISS | CI, modelparams |
+| sequencer's self-checking bench on the model (logic_bench) | 0 failures | README_SEQBENCH | CI, seqbench |
+| outputs unknown after reset, RTL and gate netlist (logic_reset) | 0 | README_SEQRESET | CI, seqreset |
+| routed sequencer, stock flow, slow and fast Liberty, 5 % derate: setup and hold slack, router violations (flow_setup_slack, flow_hold_slack, flow_route_violations) | at least 0 ns; 0 | README_FLOW | CI, flow |
+| routed against synthesised sequencer in the whole macro, ss 1.08 V 85 C, code 6: CLK to SEN, search delay | none (recorded) | 0.316 and 2.110 ns routed, 0.320 and 2.117 ns synthesised, no wrong flag | `make routed-sen`, commit 753cace |
+| the model's trim window at 45 supply, temperature and process points | none (recorded) | 16 codes at every point, wider than the transistors' (datasheet, section 11) | `make model-windows`, commit 390c9b3 |
+| response surfaces against 200 dies from the kit's statistical models | none (recorded; the stretch row reads the rsm bench) | delay 7.3 %, margin 69.5 %, power 1.8 % | `make monte-carlo`, commit 753cace |
 
 ![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](doc/search_typ.png)
 

@@ -27,6 +27,20 @@ The macro's pins are listed in the table below.
 
 While CLK is low the match lines are held at ground, the sources are off and the key latches are open, so the search lines settle to the next key. At CLK rise a search command raises SEN through a kit clock gate and buffer. SEN releases the match lines and turns on every row's source through one enable device per row (the trim switches are static and follow TRIM); the flags are cleared while SEN is high and SE is still low. Matched lines ramp at I/C_ML, and a line with a mismatch settles at I R_stack. The replica word, stored don't-care by hard ties, fires SE when its line passes VREF + dSE: an auto-zeroed comparator samples VREF on a coupling capacitor during precharge and switches its plate to the replica line at SEN, and dSE = VDD Ck/Cc (56 to 64 mV) is kicked onto it by a small MIM capacitor. Every latch then compares its line with VREF. The sources turn off as SE fires, once the latches have integrated, so a matched line holds and a missing line falls. The replica's own decision is DONE. The sequencer captures the flags and DONE in flops with no gate before them, clocked by a delay cell and a buffer after CLK fall (0.47 ns at ss 1.08 V 85 C), so a decision captured is one that landed by CLK fall; the flags are held in their latches until the next search's clear. The valid bits and the cycle's command gate them after the flops. MATCH, MATCH_RSV and ERR are valid 2.0 ns after CLK fall. A search without DONE by then gives MATCH = 0 and ERR = 1.
 
+The diagram below shows one search at typical, with the times of section 4 and the sequencer's clock-path delays at typical (block simulations of the model bench).
+
+```
+time (ns)  0    0.21        ~1.0   ~1.4   1.52      2.5  2.82            4.5   5.0
+CLK        _/----------------------------------------\_______________________/---
+KEY, CMD   =X==== next cycle's, 0.3 ns after CLK rise ============================
+SEN        ______/-----------------------------------\__________________________
+ML match   ______/ ramp I/C_ML --------------- held ---\________________________
+SE         ___________________________/--------------\__________________________
+FLAG       ======X cleared ____________/---- decision, held to the next clear ---
+capture    ______________________________________________/---\__________________
+MATCH      ===================================================== valid by 4.5 ==
+```
+
 A write raises one word line through the write clock gate and the decoded row select while the bit-line drivers hold the word. The address and data latches open only once CLK and the buffered write clock are both low, so new inputs cannot reach a word line that is still high.
 
 ## 4. Characteristics
@@ -46,6 +60,10 @@ The table below gives the characteristics at the five corners, on transistors wi
 | timing slack at the tester's code, plain / worst sample (ns) | 1.002 / 0.921 | 0.441 / 0.352 | 0.382 / 0.246 | 1.297 / 1.267 | 0.697 / 0.584 |
 | VREF excursion through a decision, plain (mV) | 6.0 | 6.6 | 6.9 | 9.0 | 4.6 |
 | untrimmed margin, code 8 (mV) | 272.9 | 210.4 | 237.0 | 270.9 | 246.2 |
+
+The picture below shows the trim slice at typical at the tester's code 7 (schematic, trim bench's plain run of an earlier commit, drawn by doc/plot_search.py): matched lines cross VREF about 1.0 ns after CLK rise, the sense enable fires about 0.5 ns later and the reserved flag sets, and a line with one mismatch settles near 0.1 V.
+
+![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](search_typ.png)
 
 Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run. With the extracted channel in every row of the trim slice and under the whole macro (clean-clone CI run of commit 61cd39a), the five corners' 25 trim runs also read no wrong flag (margins 217.0 to 262.2 mV, worst timing slack 0.149 ns at ss 1.08 V -40 C, sample 2), and the whole macro read no wrong flag at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C with search delays of 2.273, 2.397 and 1.928 ns; at typical its run stopped in its first nanosecond, and at ff 1.32 V 85 C the bench voided its run for a singular-matrix warning inside the operating point's gmin stepping, which it now accepts when the stepping completes (section 13).
 

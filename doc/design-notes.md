@@ -102,4 +102,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Measured clock delays and back-to-back writes in RTL.** With the clock-cell delays from the block simulations, two writes in a row set the valid bit of the second write's address in the first write's cycle, and the model's first run read MATCH[0] = 0 for a matching word. The valid bits' gated clock comes 0.29 ns after CLK fall on transistors (inverter and clock gate), and WCLK falls 0.19 ns after it. The RTL's address latches and row decoder have no delay, so SEL moves with WCLK, ahead of the valid clock. On transistors the latch and decoder hold SEL back, and the whole-macro bench writes sixteen words back to back with no wrong flag. The clock and data delays are therefore not consistent in RTL. Fix: the model bench leaves an idle cycle between its two writes, and the sequencer's logic bench, which writes back to back, keeps the rounded typical delays of tests/seq/tcam_seq_delays.sdf (valid clock ahead of WCLK's fall). On transistors (benches/blocks/seq_valid.sp, the sequencer's gate netlist with the macro bench's pin timing) SEL_1 rises 1.16 ns after the valid clock at typical, 0.75 ns at ff 1.32 V -40 C and 1.87 ns at ss 1.08 V 85 C, and the bits read 1 and 0 after the first write.
 
+**A latch trip point set by its neighbours.** The first latch deck of the model's parameters gave all twelve latches one VREF node behind 100 Ohm and 15.55 fF, without the bias block's decoupling. Their kick-back moved that node with every decision, so the fitted trip point sat 25 mV above VREF at typical and 70 mV at ff 1.32 V 85 C, and at sf 85 C a level's flag changed between passes as the levels beside it changed. Fix: a VREF branch for each latch from one source. The trip point is then -1.7 mV at typical, within the few mV of the sa block bench.
+
+**The sequencer deck's operating point.** With 93 flops and latches, the model's clock-cell deck reached its operating point by gmin or source stepping, and in the window record's first run it failed at three points (ss at -40 C and 1.20 V, ff at 25 C and 1.20 V and at 85 C and 1.08 V; a singular matrix at a capture flop's slave node, or 'source stepping failed'). These are the deck's first runs at those points, and the same failure as the seq_smoke deck's at ff 1.08 V 85 C (datasheet, section 10). Fix: the deck starts from zero (uic) with its supply ramped in 1 ns, 3 ns before the reset cycle; all 45 points then ran.
+
 **The margin's tail is mismatch, not process.** The long Monte Carlo (200 dies from the kit's statistical models, global and local together) put the one-mismatch margin at code 12 and 1.08 V 85 C at 94.8 mV worst and 191.7 mV mean with a 26.5 mV sigma, where the response surface's 3-sigma vector predicted 160.6 mV. The surfaces span the four corner shifts of the whole die and so carry no device mismatch, while the margin's spread comes from the stack, source and latch devices of single words. The delay and power surfaces came within 7.3 % and 1.8 %. Not fixed: the surfaces would need mismatch terms (or the margin a Monte Carlo of its own) to predict it. The specification's margin row is judged at each die's trimmed code on four samples a corner. The kit's statistical file also draws the PMOS mobility term with a malformed gauss() call, so it stays at its mean on every seed; the record says so.
