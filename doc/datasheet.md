@@ -152,7 +152,7 @@ The analog part of the macro (array, match lines, sources, replica detector and 
 | latch decision, at SE | flag = V > VREF + v_offset, after t_latch + tau_latch ln(max(1, v_latch / abs(overdrive))) |
 | DONE | the replica's own decision; flags cleared t_clear after SEN rise |
 
-The parameters come from block simulations at the same corner, made by tcam/modelparams.py inside every bench that uses them. The sources at every code are simulated with the line held at VREF, and a sweep of the line gives v_top. A matched, a one-mismatch and a replica word of sixteen cells with their channels, the SE generator and fifteen more channels as load are searched at codes 15, 10, 5 and 0. C_ML and C_RML come from the ramps, R_stack from the one-mismatch level at SE, and v_fire and t_detect from a straight-line fit of the detector's delay against 1 / ramp. The latch is simulated at set overdrives in three passes, which find its trip point to 0.5 mV and then fit the log law on the side that sets the flag. The sequencer's clock cells are simulated on the macro's loads and written as an SDF. The table below gives the parameters at typical (block simulations of `make model-windows` at typical, 1.20 V, 25 C, commit 390c9b3).
+The parameters come from block simulations at the same corner, made by tcam/modelparams.py inside every bench that uses them. The sources at every code are simulated with the line held at VREF, and a sweep of the line gives v_top. A matched, a one-mismatch and a replica word of sixteen cells with their channels, the SE generator and fifteen more channels as load are searched at codes 15, 10, 5 and 0. C_ML and C_RML come from the ramps, R_stack from the one-mismatch level at SE, and v_fire and t_detect from a straight-line fit of the detector's delay against 1 / ramp. The latch is simulated at set overdrives, each latch with its own VREF branch: a coarse pass brackets its trip point, passes of twelve levels narrow it to 0.5 mV, and a last pass fits the log law on the side that sets the flag. The sequencer's clock cells are simulated on the macro's loads and written as an SDF. The table below gives the parameters at typical (block simulations of `make model-windows` at typical, 1.20 V, 25 C, commit 390c9b3).
 
 | parameter | typical |
 |---|---|
@@ -167,7 +167,7 @@ The parameters come from block simulations at the same corner, made by tcam/mode
 
 **Limits of the model.** The parameters are taken at VREF = 0.40 V, and the tester's miss step at VREF - 0.2 V reuses them. Every user word has the same C_ML and R_stack, with no mismatch, no kick-back and no VBP or VREF movement. The latch delay is fitted on the side that sets the flag, whose decisions are the later ones.
 
-**Windows over supply and temperature.** `make model-windows` runs the tester's two steps (section 5) on the model at every code, for each process corner at 1.08, 1.20 and 1.32 V and -40, 25 and 85 C, each point with its own block simulations. The table it writes is doc/model-windows.md. On the model every code passes both steps at all 45 points (doc/model-windows.md, commit 390c9b3). The transistors' windows are narrower: 14 codes at ss 1.08 V 85 C in the trim bench (section 4), and 0 to 9 on the whole macro at 1.08 V 85 C, typical process (section 5). The model's miss step uses parameters taken at VREF = 0.40 V with the line's settled level I R_stack, so it does not see what closes the transistors' window at VREF - 0.2 V, and the record is an upper bound on the window, not a prediction of its edge. Its delays, at code 8, run from 1.145 ns (ff, 1.32 V, 85 C) to 2.099 ns (ss, 1.08 V, -40 C).
+**Windows over supply and temperature.** `make model-windows` runs the tester's two steps (section 5) on the model at every code, for each process corner at 1.08, 1.20 and 1.32 V and -40, 25 and 85 C, each point with its own block simulations. On the model every code passes both steps at all 45 points (doc/model-windows.md, commit 390c9b3). The transistors' windows are narrower: 14 codes at ss 1.08 V 85 C in the trim bench (section 4), and 0 to 9 on the whole macro at 1.08 V 85 C, typical process (section 5). The model's miss step uses parameters taken at VREF = 0.40 V with the line's settled level I R_stack, so it does not see what closes the transistors' window at VREF - 0.2 V, and the record is an upper bound on the window, not a prediction of its edge. Its delays, at code 8, run from 1.145 ns (ff, 1.32 V, 85 C) to 2.099 ns (ss, 1.08 V, -40 C).
 
 ![Codes passing both steps on the model at each corner's own supply and temperature](model_windows.png)
 
