@@ -163,7 +163,7 @@ The parameters come from block simulations at the same corner, made by tcam/mode
 | v_fire; t_detect | 48.0 mV; 246.9 ps |
 | latch trip point above VREF; t_latch; tau_latch | -1.7 mV; 163.2 ps; 13.4 ps |
 
-**Agreement.** The model bench (benches/model.py) writes two words an idle cycle apart and searches them twice at code 8, on the model and on the whole macro's transistors at the same corner. Its figure is the slowest latched decision of the written words and the replica. At typical the model gives MODEL_DELAY ns and the transistors TRANSISTOR_DELAY ns, an error of MODEL_ERROR % (row model_agreement, at most 15 %; RUN_MODEL). Neither run read a wrong flag.
+**Agreement.** The model bench (benches/model.py) writes two words an idle cycle apart and searches them twice at code 8, on the model and on the whole macro's transistors at the same corner. Its figure is the slowest latched decision of the written words and the replica. At typical the model gives 1.442 ns and the transistors 1.488 ns, an error of 3.09 % (row model_agreement, at most 15 %; clean-clone CI run of commit eeac48f). Neither run read a wrong flag.
 
 **Limits of the model.** The parameters are taken at VREF = 0.40 V, and the tester's miss step at VREF - 0.2 V reuses them. Every user word has the same C_ML and R_stack, with no mismatch, no kick-back and no VBP or VREF movement. The latch delay is fitted on the side that sets the flag, whose decisions are the later ones.
 
@@ -175,19 +175,19 @@ The parameters come from block simulations at the same corner, made by tcam/mode
 
 ## 12. Sequencer logic and flow
 
-**Logic bench.** benches/logic/seqbench.sv is a self-checking bench around tcam16x16_model. It writes words, then searches with every kind of hit and miss: all-match, a single-bit miss in every column, all don't-care, adjacent-word misses, several hits and the reserved word. It also covers refused commands, a reset in mid-stream, a missed DONE (forced in the bench), back-to-back searches and writes alternating with searches. It checks MATCH, MATCH_RSV and ERR every cycle against its own reference, and counts unknown values as failures. In the sign-off (seqbench bench) the model's parameters come from the block simulations at typical. The clock-path delays are the rounded typical ones of tests/seq/tcam_seq_delays.sdf, because the bench writes words back to back (section 13). It reads SEQBENCH_FAILURES failures in SEQBENCH_CHECKS checks (row logic_bench; RUN_SEQBENCH). `make seq-test` and `make seq-test-gate` run the same bench with round parameters on the RTL and on the synthesised gate netlist.
+**Logic bench.** benches/logic/seqbench.sv is a self-checking bench around tcam16x16_model. It writes words, then searches with every kind of hit and miss: all-match, a single-bit miss in every column, all don't-care, adjacent-word misses, several hits and the reserved word. It also covers refused commands, a reset in mid-stream, a missed DONE (forced in the bench), back-to-back searches and writes alternating with searches. It checks MATCH, MATCH_RSV and ERR every cycle against its own reference, and counts unknown values as failures. In the sign-off (seqbench bench) the model's parameters come from the block simulations at typical. The clock-path delays are the rounded typical ones of tests/seq/tcam_seq_delays.sdf, because the bench writes words back to back (section 13). It reads 0 failures in 3,633 checks over 51 searches (row logic_bench; clean-clone CI run of commit eeac48f). `make seq-test` and `make seq-test-gate` run the same bench with round parameters on the RTL and on the synthesised gate netlist.
 
-**Reset.** benches/logic/seqreset.sv starts the RTL and the gate netlist with every register unknown, applies one or two reset cycles, and checks every output of the sequencer and of the macro model at 16 points in the following cycles. It found SEQRESET_UNKNOWN unknown output bits (row logic_reset; RUN_SEQRESET). With no reset cycle it finds 66 on each netlist.
+**Reset.** benches/logic/seqreset.sv starts the RTL and the gate netlist with every register unknown, applies one or two reset cycles, and checks every output of the sequencer and of the macro model at 16 points in the following cycles. It found no unknown output bit (row logic_reset; clean-clone CI run of commit eeac48f). With no reset cycle it finds 66 on each netlist.
 
 **Planted faults.** The flag capture clocked from CLK instead of the inverted clock (tests/faults/flags_on_wrong_edge.patch) makes the logic bench read 122 failures. The compare stack's y-side storage device drawn at 0.3 um instead of 1.2 um (tests/faults/compare_device_narrow.patch) raises R_stack to 4.29 kOhm and the model's one-miss level to 231.6 mV, over the 170 mV budget (signoff sim of the modelparams bench on a patched copy of commit d6b05bb).
 
-**Stock flow.** The sequencer is placed and routed from its RTL by the kit's stock OpenROAD flow for ihp-sg13g2 (flow bench, flow/run.py with flow/config.mk and flow/constraint.sdc; `make flow`). It sits on a 140 um by 140 um die, whose 100 um core the power ring needs. Timing is closed at 200 MHz at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate on cell and net delays. The outputs carry the gate and wire loads of the blocks they drive (SEN 0.11 pF, WCLK 0.13 pF, KEYQ, WX and WY 18 fF, SEL 20 fF, from the gate areas in circuit/ and 0.24 fF/um of wire), and the macro's required times are set on them. SEN and WCLK must arrive within 0.65 ns of the clock edge, KEYQ 0.4 ns and SEL, WX and WY 0.65 ns before CLK rise, and MATCH and ERR 2.0 ns after CLK fall. The table below gives the routed block's figures (RUN_FLOW).
+**Stock flow.** The sequencer is placed and routed from its RTL by the kit's stock OpenROAD flow for ihp-sg13g2 (flow bench, flow/run.py with flow/config.mk and flow/constraint.sdc; `make flow`). It sits on a 140 um by 140 um die, whose 100 um core the power ring needs. Timing is closed at 200 MHz at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run, with a 5 % early and late derate on cell and net delays. The outputs carry the gate and wire loads of the blocks they drive (SEN 0.11 pF, WCLK 0.13 pF, KEYQ, WX and WY 18 fF, SEL 20 fF, from the gate areas in circuit/ and 0.24 fF/um of wire), and the macro's required times are set on them. SEN and WCLK must arrive within 0.65 ns of the clock edge, KEYQ 0.4 ns and SEL, WX and WY 0.65 ns before CLK rise, and MATCH and ERR 2.0 ns after CLK fall. The table below gives the routed block's figures (flow bench, clean-clone CI run of commit eeac48f).
 
 | figure | slow corner | fast corner |
 |---|---|---|
-| worst setup slack (row flow_setup_slack, at least 0) | FLOW_SETUP_SLOW ns | FLOW_SETUP_FAST ns |
-| worst hold slack (row flow_hold_slack, at least 0) | FLOW_HOLD_SLOW ns | FLOW_HOLD_FAST ns |
-| violations left by the detailed router (row flow_route_violations) | FLOW_VIOLATIONS | |
+| worst setup slack (row flow_setup_slack, at least 0) | 0.021 ns | 0.208 ns |
+| worst hold slack (row flow_hold_slack, at least 0) | 0.195 ns | 0.150 ns |
+| violations left by the detailed router (row flow_route_violations) | 0 | |
 
 The routed block has 398 cells, 24 of them clock-tree buffers and about 90 repair buffers, and the run takes 83 s on two cores. The flow keeps the instantiated clock cells: CLK itself drives only its eight clock-gate and inverter pins with no tree, and trees are built on the inverted clock, the latch enable, the valid clock and the capture clock alone. Without this, the stock tree put SEN 0.7 ns late. One arc is cut in the SDC, the latch enable's input from WCLK. Without the cut, the timer closes the address and data latches at WCLK rise and asks the pins for a 0.7 ns hold. The latches' hold until WCLK falls is therefore not timed by the flow, and the logic bench and the seq_valid block deck cover it instead.
 
@@ -213,3 +213,5 @@ The macro is not signed off. The following are not met or not built, as signoff/
 ## 14. Verification
 
 Each figure of section 4 names the bench that made it. The benches are command benches of signoff/tcam16x16.toml, run by `signoff run` at the five locked corners, with four fixed-seed mismatch samples where a row asks for them. Every bench first trims its die on the trim slice at 1.08 V and 85 C, with the corner's process and the same mismatch seed, and then judges the die at the corner's own supply and temperature.
+
+The model, logic and flow benches of sections 11 and 12 run at typical alone, or once where no corner bears on them, as their rows say. In the clean-clone CI run of commit eeac48f the macro's configuration ended SIGNOFF OPEN with every row met but power (19 of 20), and its three planted faults were caught: a DAC unit on the wrong bit (dac_dnl), the narrow compare device (miss_level_budget) and the flags captured on the wrong edge (logic_bench). The drawn channel's configuration ended SIGNOFF PASS.
