@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_logic.py: logic bench and reset test scripts
 # ----------------------------------------------------------------------------
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -9,18 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from tests import load_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 ROUND = ROOT / "tests" / "cases" / "model_params_round.txt"
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-seqreset = load("seqreset")
+seqreset = load_bench("seqreset")
 seqbench = seqreset.seqbench     # the module that seqreset itself runs
 
 

@@ -1,25 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py: the model and model-window benches' own checks
 # ----------------------------------------------------------------------------
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from tcam import pattern, trim
+from tests import load_bench
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model = load("model")
-windows = load("model_windows")
+model = load_bench("model")
+windows = load_bench("model_windows")
 
 
 def right_outputs():
