@@ -15,8 +15,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tcam import bench  # noqa: E402
-from tcam.logic import (GATE, MODEL, ROOT, RTL, TYPICAL_SDF, LogicError, compile_bench,  # noqa: E402,F401
-                        read_figures, run_bench, run_folder)
+from tcam.logic import (MODEL, ROOT, RTL, TYPICAL_SDF, LogicError, compile_bench, read_figures,  # noqa: E402
+                        run_bench, run_folder)
 
 BENCH = ROOT / "benches" / "logic" / "seqbench.sv"
 

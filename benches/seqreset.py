@@ -14,11 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tcam import bench  # noqa: E402
-
-sys.path.append(str(Path(__file__).resolve().parent))
-
-import seqbench  # noqa: E402
+from tcam import bench, logic  # noqa: E402
 
 BENCH = bench.ROOT / "benches" / "logic" / "seqreset.sv"
 ROUND_PARAMS = bench.ROOT / "tests" / "cases" / "model_params_round.txt"
@@ -27,10 +23,10 @@ RESET_CYCLES = (1, 2)
 
 def unknown_outputs(vvp, params, cycles, folder, name):
     """Output bits unknown at any check point of one run."""
-    output = seqbench.run_bench(vvp, [f"+model_params={params}", f"+reset_cycles={cycles}"], folder, name)
-    figures = seqbench.read_figures(output, ("reset_cycles", "check_points", "unknown_outputs"))
+    output = logic.run_bench(vvp, [f"+model_params={params}", f"+reset_cycles={cycles}"], folder, name)
+    figures = logic.read_figures(output, ("reset_cycles", "check_points", "unknown_outputs"))
     if figures["reset_cycles"] != cycles or figures["check_points"] == 0:
-        raise seqbench.LogicError(f"{name}: ran {figures['reset_cycles']} reset cycles at "
+        raise logic.LogicError(f"{name}: ran {figures['reset_cycles']} reset cycles at "
                                   f"{figures['check_points']} check points")
     return figures["unknown_outputs"]
 
@@ -40,8 +36,8 @@ def seqreset(params, folder, netlists, cycles=RESET_CYCLES):
     counts = {}
     for name, sequencer in netlists.items():
         if not Path(sequencer).is_file():
-            raise seqbench.LogicError(f"no {name} sequencer {sequencer} (make seq builds the netlist)")
-        vvp = seqbench.compile_bench("seqreset", [BENCH, *seqbench.MODEL, sequencer], seqbench.TYPICAL_SDF,
+            raise logic.LogicError(f"no {name} sequencer {sequencer} (make seq builds the netlist)")
+        vvp = logic.compile_bench("seqreset", [BENCH, *logic.MODEL, sequencer], logic.TYPICAL_SDF,
                                      folder, f"seqreset_{name}")
         counts[name] = sum(unknown_outputs(vvp, params, length, folder, f"seqreset_{name}_{length}")
                            for length in cycles)
@@ -54,10 +50,10 @@ def main():
     arguments = parser.parse_args()
     params = Path(arguments.params).resolve()
     if not params.is_file():
-        raise seqbench.LogicError(f"no parameter file {params}")
-    folder = seqbench.run_folder("seqreset")
+        raise logic.LogicError(f"no parameter file {params}")
+    folder = logic.run_folder("seqreset")
     folder.mkdir(parents=True, exist_ok=True)
-    counts = seqreset(params, folder, {"rtl": seqbench.RTL, "gate": seqbench.GATE})
+    counts = seqreset(params, folder, {"rtl": logic.RTL, "gate": logic.GATE})
     bench.figure("unknown_outputs", sum(counts.values()))
     for name, count in counts.items():
         bench.figure(f"unknown_outputs_{name}", count)

@@ -8,13 +8,14 @@ from pathlib import Path
 
 import pytest
 
+from tcam import logic
 from tests import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUND = ROOT / "tests" / "cases" / "model_params_round.txt"
 
 seqreset = load_bench("seqreset")
-seqbench = seqreset.seqbench     # the module that seqreset itself runs
+seqbench = load_bench("seqbench")
 
 
 # ----------------------------------------------------------------------------
@@ -30,9 +31,9 @@ seqbench.sv:357: $finish called at 546000 (1ps)
 
 
 def test_counts_are_read_from_their_own_lines():
-    figures = seqbench.read_figures(BENCH_TEXT, ("failures", "checks", "searches"))
+    figures = logic.read_figures(BENCH_TEXT, ("failures", "checks", "searches"))
     assert figures == {"failures": 2, "checks": 3633, "searches": 51}
-    assert seqbench.read_figures(BENCH_TEXT, ("search_delay_ns",), float) == {"search_delay_ns": 1.296}
+    assert logic.read_figures(BENCH_TEXT, ("search_delay_ns",), float) == {"search_delay_ns": 1.296}
 
 
 @pytest.mark.parametrize("text", [
@@ -44,13 +45,13 @@ def test_counts_are_read_from_their_own_lines():
     "",
 ])
 def test_a_missing_or_garbled_failures_line_fails(text):
-    with pytest.raises(seqbench.LogicError):
-        seqbench.read_figures(text, ("failures", "checks"))
+    with pytest.raises(logic.LogicError):
+        logic.read_figures(text, ("failures", "checks"))
 
 
 def test_a_garbled_delay_fails():
-    with pytest.raises(seqbench.LogicError):
-        seqbench.read_figures(BENCH_TEXT.replace("1.2960", "1.29.60"), ("search_delay_ns",), float)
+    with pytest.raises(logic.LogicError):
+        logic.read_figures(BENCH_TEXT.replace("1.2960", "1.29.60"), ("search_delay_ns",), float)
 
 
 RESET_TEXT = """unknown SEL[3] at 15.000 ns (after the reset)
@@ -61,19 +62,19 @@ unknown_outputs = 7
 
 
 def test_reset_counts_are_read_and_a_missing_count_fails():
-    figures = seqbench.read_figures(RESET_TEXT, ("reset_cycles", "check_points", "unknown_outputs"))
+    figures = logic.read_figures(RESET_TEXT, ("reset_cycles", "check_points", "unknown_outputs"))
     assert figures == {"reset_cycles": 2, "check_points": 16, "unknown_outputs": 7}
-    with pytest.raises(seqbench.LogicError):
-        seqbench.read_figures(RESET_TEXT.replace("unknown_outputs = 7\n", ""), ("unknown_outputs",))
-    with pytest.raises(seqbench.LogicError):
-        seqbench.read_figures(RESET_TEXT.replace("= 7", "= x"), ("unknown_outputs",))
+    with pytest.raises(logic.LogicError):
+        logic.read_figures(RESET_TEXT.replace("unknown_outputs = 7\n", ""), ("unknown_outputs",))
+    with pytest.raises(logic.LogicError):
+        logic.read_figures(RESET_TEXT.replace("= 7", "= x"), ("unknown_outputs",))
 
 
 # ----------------------------------------------------------------------------
 # the benches in Icarus
 # ----------------------------------------------------------------------------
 def test_the_bench_passes_the_sequencer_and_counts_its_checks(tmp_path):
-    figures = seqbench.seqbench(ROUND, seqbench.TYPICAL_SDF, tmp_path, 7)
+    figures = seqbench.seqbench(ROUND, logic.TYPICAL_SDF, tmp_path, 7)
     assert figures["failures"] == 0
     assert figures["checks"] > 3000 and figures["searches"] > 40
     # SEN 0.22 ns after CLK rise, then t_release, the replica ramp, t_detect and t_latch
@@ -85,7 +86,7 @@ def test_the_bench_fails_flags_captured_on_the_wrong_edge(tmp_path):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     patch = ROOT / "tests" / "faults" / "flags_on_wrong_edge.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
-    figures = seqbench.seqbench(ROUND, seqbench.TYPICAL_SDF, tmp_path / "run", 7,
+    figures = seqbench.seqbench(ROUND, logic.TYPICAL_SDF, tmp_path / "run", 7,
                                 sequencer=tmp_path / "rtl" / "tcam_seq.sv")
     assert figures["failures"] > 0
 
@@ -102,10 +103,10 @@ def test_the_bench_script_fails_on_a_bad_parameter_file(tmp_path):
 
 @pytest.mark.parametrize("cycles, unknown", [(0, True), (1, False)])
 def test_the_reset_test_sees_unknown_outputs_only_without_reset(tmp_path, cycles, unknown):
-    counts = seqreset.seqreset(ROUND, tmp_path, {"rtl": seqbench.RTL}, cycles=(cycles,))
+    counts = seqreset.seqreset(ROUND, tmp_path, {"rtl": logic.RTL}, cycles=(cycles,))
     assert (counts["rtl"] > 0) == unknown
 
 
 def test_the_reset_test_fails_without_its_netlist(tmp_path):
-    with pytest.raises(seqbench.LogicError):
+    with pytest.raises(logic.LogicError):
         seqreset.seqreset(ROUND, tmp_path, {"gate": tmp_path / "tcam_seq.v"})
