@@ -18,7 +18,7 @@ import numpy as np
 
 from . import bench
 from . import waveform as wf
-from .macro import VREF
+from .macro import VREF, storage_ic
 from .pattern import BASE_KEY, WIDTH
 
 CODES = 16
@@ -184,16 +184,11 @@ def read_sources(waves):
 # ----------------------------------------------------------------------------
 def word(row, data, care, replica=False):
     """Sixteen cells on ml_<row>; a user word's storage by .ic, word line low."""
-    lines = []
-    for column in range(WIDTH):
-        if replica:
-            lines.append(f"xc{row}_{column} 0 vpwr 0 vpwr vpwr sl_{column} slb_{column} ml_{row} vpwr 0 tcam_cell")
-            continue
-        lines.append(f"xc{row}_{column} 0 vpwr 0 vpwr 0 sl_{column} slb_{column} ml_{row} vpwr 0 tcam_cell")
-        bit, cared = (data >> column) & 1, (care >> column) & 1
-        x, y = bit and cared, cared and not bit
-        for node, level in (("x", x), ("xb", not x), ("y", y), ("yb", not y)):
-            lines.append(f".ic v(xc{row}_{column}.{node})={{{int(level)}*vdd}}")
+    line = "vpwr" if replica else "0"
+    lines = [f"xc{row}_{column} 0 vpwr 0 vpwr {line} sl_{column} slb_{column} ml_{row} vpwr 0 tcam_cell"
+             for column in range(WIDTH)]
+    if not replica:
+        lines += storage_ic(f"xc{row}", data, care)
     lines.append(f"cw_ml_{row} ml_{row} 0 {ML_WIRE}")
     return lines
 
