@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim trim-macro model-windows routed-sen test unit signoff clean
+.PHONY: all netlists sim trim-macro model-windows routed-sen cosim-check test unit signoff clean
 
 all: netlists seq layout
 
@@ -35,6 +35,11 @@ model-windows: all
 	signoff sim signoff/tcam16x16.toml model_windows --at vdd=1.08,1.20,1.32 --at temp=-40,25,85 \
 	  --out $(MODEL_WINDOWS) -j $(or $(JOBS),4)
 	$(PYTHON) doc/model_windows_table.py $(MODEL_WINDOWS)/spec/model_windows doc > doc/model-windows.md
+
+# the mixed sequencer against the gate netlist in the whole macro, typical and cold (recorded)
+cosim-check: all
+	signoff sim signoff/tcam16x16.toml cosim_check --corner typ_1p20V_25C --out build/cosim_check/typ
+	signoff sim signoff/tcam16x16.toml cosim_check --corner ss_1p08V_m40C --out build/cosim_check/ss_cold
 
 # the routed sequencer against the synthesised one in the whole macro, ss 1.08 V 85 C (recorded)
 ROUTED_FINAL := build/flow/results/ihp-sg13g2/tcam_seq/base/6_final.v

@@ -3,8 +3,9 @@
 # model.py: real-number model against the transistors at a corner
 # ----------------------------------------------------------------------------
 """The model's parameters come from block simulations made here, at this
-corner; the transistors' search delay from a short run of the whole macro.
-Both search the same words at the same trim code, and the slowest latched
+corner; the transistors' search delay from a short run of the whole macro,
+whose sequencer keeps its inner logic in Icarus and every cell at an analog
+node or pin on transistors. Both search the same words at the same trim code, and the slowest latched
 decision of the written words and the replica is compared.
 """
 
@@ -32,9 +33,10 @@ def cycles():
 
 
 def transistor_delay(corner, folder, blocks):
-    run = macro.MacroRun(cycles(), PERIOD, corner.vdd, CODE, joint=blocks.joint)
+    run = macro.MacroRun(cycles(), PERIOD, corner.vdd, CODE, joint=blocks.joint, sequencer=macro.MIXED_SEQUENCER)
     deck, clock = run.deck(corner.header.read_text(), corner)
     waves = bench.run(deck, folder, "macro")
+    macro.require_power_up(waves, clock, corner.vdd)
     wrong = macro.wrong_flags(waves, clock, run.cycles, corner.vdd)
     bench.figure("transistor_wrong_flags", len(wrong))
     rows = sorted(WORDS) + [macro.REPLICA]

@@ -35,7 +35,8 @@ def main():
     header = corner.header_at(trim.TRIM_VDD, trim.TRIM_TEMP)
     run = macro.MacroRun(cycles, PERIOD, trim.TRIM_VDD, 0, codes=codes, vrefs=vrefs, joint=blocks.joint)
     deck, clock = run.deck(header, corner)
-    waves = bench.run(deck, corner.folder / "macro", "macro", timeout_s=RECORD_MINUTES * 60)
+    waves = bench.run(deck, corner.folder / "macro", "macro", cpu_limit_s=RECORD_MINUTES * 60)
+    macro.require_power_up(waves, clock, trim.TRIM_VDD)
 
     results = []
     for code in range(trim.CODES):

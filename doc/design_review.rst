@@ -166,3 +166,83 @@ Findings R13 to R21 were made on the first cut's circuits, benches and CI record
      - failed runs passed as good
      - No rerun: a run that ngspice stops fails its bench with ngspice's own lines.
      - tests/test_bench.py (a stopped run fails once, with the message); CI logs.
+
+4. Review of the third landing
+==============================
+
+Findings R22 to R35 were made on the third landing's circuits, benches, drawn channel and CI records, and on the change of floorplan that followed. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows marked open belong to work not yet done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The whole macro's operating point held all 544 storage latches at their balance point (0.574 V, 3.79 mA at typical), and they regenerated together by round-off in the first nanosecond; with the drawn channel under the array the typical run stopped there.
+     - runs stopped, cells in an undefined state
+     - The array's supply ramps from 0 V over 1 ns after the operating point, 4 ns before the first edge, in every whole-macro bench. The cells then settle on their own asymmetry: x and y carry the compare devices' gates, so every cell comes up storing don't-care. The reserved row is not written by the macro pattern; its power-up word is read at the first edge and its latch's decision checked in every search.
+     - macro.unresolved_cells (own row array_power_up, at most 0) and macro.reserved_wrong_decisions (own row reserved_row_decisions, at most 0) at every corner; the other whole-macro benches fail a run with a latch near balance at the first edge. tests/test_macro.py.
+   * - R23
+     - Typical power leaves out the sequencer's clock tree and wiring, and the detector's first stage draws 65 uA while SEN is low.
+     - power under-stated
+     - Open.
+     - signoff/pending, power.
+   * - R24
+     - The margin's tail under mismatch is not known at the tester's code.
+     - margin below 150 mV on some dies (estimate)
+     - Open.
+     - signoff/pending, rsm_long_monte_carlo.
+   * - R25
+     - The window and margin rows are read off the trim slice, which the whole macro does not reproduce.
+     - rows read on a stand-in
+     - Open.
+     - signoff/pending, slice_against_macro.
+   * - R26
+     - The drawn channel is 15.93 by 52.90 um against the array's 3.6 um row pitch.
+     - floorplan that cannot be drawn
+     - Open.
+     - signoff/pending, channel_floorplan.
+   * - R27
+     - The latch's input pair is drawn copied, not mirrored.
+     - systematic offset
+     - Open.
+     - signoff/pending, channel_floorplan.
+   * - R28
+     - The project's rule check is exercised at few of its boundaries, and the planted layout fault deletes every tie.
+     - check that cannot fire
+     - Open.
+     - tests/test_rules.py as it stands.
+   * - R29
+     - The DAC figure named dnl is the endpoint linearity, and the DAC row has no mismatch samples.
+     - figure misnamed
+     - Open.
+     - src block bench as it stands.
+   * - R30
+     - No bench printed CLK to MATCH at the pins; a run at ss 1.08 V -40 C saw the last MATCH edge 1.087 ns after CLK fall.
+     - output timing unverified
+     - The macro bench prints CLK rise to the last MATCH or MATCH_RSV edge at the pins and the same from CLK fall, at every corner, and the datasheet's timing table gives both. The output path is not yet shortened.
+     - macro.match_pin_delay_ns and macro.match_after_fall_ns (own row match_at_pins, at most the datasheet's 2.0 ns); tests/test_macro.py.
+   * - R31
+     - The work that follows adds CPU time that CI cannot absorb.
+     - CI over its time
+     - See section 5.
+     - See section 5.
+   * - R32, R33
+     - Sizes traded before the redraw move with it, and the bias block's MIM capacitors do not fit over a channel column.
+     - timing and floorplan unsettled
+     - Open.
+     - signoff/pending, channel_floorplan.
+   * - R34
+     - A die of the long Monte Carlo cannot be split between the slice and the whole macro.
+     - record on two dies
+     - Open.
+     - signoff/pending, rsm_long_monte_carlo.
+   * - R35
+     - The StrongARM options first named could not close.
+     - deviation kept
+     - Open.
+     - signoff/pending, strongarm_latch.

@@ -24,10 +24,10 @@ define seq_run
 	cat $(basename $(1)).out; test $$status -eq 0 && grep -qx 'failures = 0' $(basename $(1)).out
 endef
 
-.PHONY: seq seq-test seq-test-gate seq-smoke
+.PHONY: seq seq-mixed seq-test seq-test-gate seq-smoke
 
 # gate netlist as kit subcircuits
-seq: $(SEQ_BUILD)/tcam_seq.sp
+seq: $(SEQ_BUILD)/tcam_seq.sp seq-mixed
 
 $(SEQ_BUILD)/tcam_seq.json $(SEQ_BUILD)/tcam_seq.v &: rtl/tcam_seq.sv synth/tcam_seq.tcl
 	@mkdir -p $(SEQ_BUILD)
@@ -35,6 +35,21 @@ $(SEQ_BUILD)/tcam_seq.json $(SEQ_BUILD)/tcam_seq.v &: rtl/tcam_seq.sv synth/tcam
 
 $(SEQ_BUILD)/tcam_seq.sp: $(SEQ_BUILD)/tcam_seq.json synth/json2spice.py
 	PDK_ROOT=$(PDK_ROOT) python3 synth/json2spice.py --order $(SEQ_PORTS) $< tcam_seq $@
+
+# inner logic as an Icarus core under d_cosim, pin and analog cells on transistors
+SEQ_ANALOG := FLAG,DONE
+SEQ_CORE_VVP := $(abspath $(SEQ_BUILD)/tcam_seq_core.vvp)
+seq-mixed: $(SEQ_BUILD)/tcam_seq_mixed.sp $(SEQ_BUILD)/tcam_seq_core.vvp
+
+$(SEQ_BUILD)/tcam_seq_core.v $(SEQ_BUILD)/tcam_seq_mixed.sp &: $(SEQ_BUILD)/tcam_seq.json synth/partition.py \
+    synth/json2spice.py
+	PDK_ROOT=$(PDK_ROOT) python3 synth/partition.py --order $(SEQ_PORTS) --analog $(SEQ_ANALOG) $< tcam_seq \
+	  $(SEQ_BUILD)/tcam_seq_core.v $(SEQ_BUILD)/tcam_seq_mixed.sp $(SEQ_CORE_VVP)
+
+$(SEQ_BUILD)/tcam_seq_core.vvp: $(SEQ_BUILD)/tcam_seq_core.v
+	iverilog -g2012 -gspecify -s tcam_seq_core -o $@ $< $(SEQ_KIT_MODELS) > $(basename $@).log 2>&1 \
+	  || { cat $(basename $@).log; rm -f $@; exit 1; }
+	@grep -v -e 'Timing checks are not supported' -e 'ifnone with an edge' $(basename $@).log || true
 
 # RTL bench on the model
 seq-test: $(SEQ_TEST_BUILD)/rtl.vvp $(SEQ_PARAMS)

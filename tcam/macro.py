@@ -18,14 +18,23 @@ from .pattern import RESERVED, WIDTH, WORDS, expected_flags
 
 ROWS = 18
 REPLICA = 17
+STORED_ROWS = 17         # user rows and the reserved row; the replica's cells are tied
 VREF = 0.40             # see the design notes, 'Windows cut off at code 0'
-SETTLE = 4e-9            # from the operating point to the first edge
+# The array's supply ramps from 0 V after the operating point, so that every
+# storage latch leaves its balance point on its own asymmetry (the x and y
+# nodes carry the compare devices' gates) instead of by round-off, all 544
+# together, during the first edges.
+RAMP = 1e-9
+SETTLE = RAMP + 4e-9     # from the operating point to the first edge
 OUTPUT_LOAD = "10f"
 # MATCH, MATCH_RSV and ERR are read this long after CLK fall, before the next
 # CLK rise: from the capture flops through the gating they took 1.23 ns at
 # ss 1.08 V 85 C (seq_smoke block bench).
 OUTPUT_VALID = 2.0e-9
 BRANCHES = ["seq", "drv", "ch", "ref", "arr"]
+# The sequencer with its inner logic in Icarus (d_cosim) and every cell that
+# meets an analog node or a pin on transistors.
+MIXED_SEQUENCER = bench.ROOT / "build" / "synth" / "tcam_seq_mixed.sp"
 
 
 def pins():
@@ -55,7 +64,6 @@ class MacroRun:
     vdd: float
     code: int
     vref: float = VREF
-    storage: dict = None         # {row: (data, care)} set by .ic instead of written
     codes: list = None           # trim code of each cycle, stepped in the precharge before it
     vrefs: list = None           # VREF of each cycle, stepped likewise
     joint: str = "."             # '_' where the channel is a flat extraction
@@ -73,11 +81,12 @@ class MacroRun:
         for index in range(1, len(self.cycles)):
             if vrefs[index] != vrefs[index - 1]:
                 points += [(before(index), vrefs[index - 1]), (before(index) + 0.1e-9, vrefs[index])]
-        body = ["vsupply vpwr 0 {vdd}", bench.IBIAS_SOURCE, bench.IBIAS_PAD,
+        body = ["vsupply vpwr 0 {vdd}", f"vsupply_arr vpwr_arr 0 pwl(0 0 {RAMP:g} {{vdd}})",
+                bench.IBIAS_SOURCE, bench.IBIAS_PAD,
                 "v_vref vref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")",
                 "r_vref vref_src vref 100"]
         for branch in BRANCHES:                      # ammeters: current into the macro is negative
-            body.append(f"vm_{branch} vdd_{branch} vpwr 0")
+            body.append(f"vm_{branch} vdd_{branch} {'vpwr_arr' if branch == 'arr' else 'vpwr'} 0")
         body += bench.pin_source("clk", "clk", clock.events(len(self.cycles) + 1), 0, self.vdd)
         history = [cycle_levels(cycle) for cycle in self.cycles]
         for pin in pins()[1:]:
@@ -93,8 +102,6 @@ class MacroRun:
         body.append("xdut " + " ".join(pins()) + " " + " ".join(f"trim_{b}" for b in range(4))
                     + " ibias vref " + " ".join(outputs)
                     + " vdd_seq vdd_drv vdd_ch vdd_ref vdd_arr 0 tcam16x16")
-        for row, (data, care) in (self.storage or {}).items():
-            body += storage_ic(f"xdut.xarr.xc{row}", data, care)
         body = [line.replace("{vdd}", f"{self.vdd:g}") for line in body]
         saves = (["v(clk)", "v(vref)", "v(xdut.vbp)", "v(xdut.sen)"] + [f"v({name})" for name in outputs]
                  + [f"i(vm_{b})" for b in BRANCHES])
@@ -103,8 +110,81 @@ class MacroRun:
         includes = bench.cell_includes(corner) + [self.sequencer or bench.SEQ_NETLIST, bench.CIRCUIT / "tcam_array.sp",
                                                   bench.CIRCUIT / "tcam16x16.sp"]
         deck = bench.Deck("tcam16x16 whole macro", header, includes, body,
-                          stop=clock.fall(len(self.cycles) - 1) + OUTPUT_VALID + 0.5e-9, saves=saves)
+                          stop=clock.fall(len(self.cycles) - 1) + OUTPUT_VALID + 0.5e-9, saves=saves,
+                          measures=power_up_measures(clock.rise(0)))
         return deck, clock
+
+
+def power_up_measures(at):
+    """Measures of every stored latch's four nodes at one instant."""
+    return [(f"pu_{row}_{column}_{side}", f"v(xdut.xarr.xc{row}_{column}.{side})", at)
+            for row in range(STORED_ROWS) for column in range(WIDTH) for side in ("x", "xb", "y", "yb")]
+
+
+def unresolved_cells(waves, vdd):
+    """{row: latches within VDD/2 of their balance point}, from power_up_measures."""
+    counts = {}
+    for row in range(STORED_ROWS):
+        counts[row] = sum(abs(waves[f"pu_{row}_{column}_{side}"] - waves[f"pu_{row}_{column}_{side}b"]) < vdd / 2
+                          for column in range(WIDTH) for side in ("x", "y"))
+    return counts
+
+
+def power_up(waves, clock, vdd):
+    """Latches still near their balance point at the first CLK edge, logged
+    with what the unwritten reserved row powered up holding."""
+    counts = unresolved_cells(waves, vdd)
+    total = sum(counts.values())
+    if total:
+        bench.log("latches near their balance point at the first edge: "
+                  + ", ".join(f"row {row} {count}" for row, count in counts.items() if count))
+    else:
+        bench.log(f"power-up: no latch of the {STORED_ROWS} stored rows near its balance point at the first edge")
+    x_bits, y_bits = stored_sides(waves, RESERVED, vdd)
+    bench.log(f"power-up: reserved row x {x_bits:04x}, y {y_bits:04x}")
+    return total
+
+
+def require_power_up(waves, clock, vdd):
+    """power_up() for benches without a row of their own: a run whose array
+    started undefined is void."""
+    if power_up(waves, clock, vdd):
+        raise bench.SimulationError("storage latches near their balance point at the first edge")
+
+
+def reserved_decisions(waves, clock, cycles, vdd, period, joint="."):
+    """Searches in which the reserved row's latch decided against the word its
+    cells held at the first edge (the bench never writes it)."""
+    if any(cycle.kind == "write" and cycle.addr == RESERVED for cycle in cycles):
+        raise wf.MeasurementError("the reserved row is written: its power-up word no longer holds")
+    x_bits, y_bits = stored_sides(waves, RESERVED, vdd)
+    wrong = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "search":
+            continue
+        decided = search.channel_decision(waves, f"xdut.xch{RESERVED}", f"v(xdut.flag_{RESERVED})", vdd,
+                                          clock.rise(index) - period / 4, period, joint=joint)
+        if decided.match != sides_match(x_bits, y_bits, cycle.key):
+            bench.log(f"cycle {index}: reserved row decided {'match' if decided.match else 'miss'} "
+                      f"against its power-up word")
+            wrong += 1
+    return wrong
+
+
+def stored_sides(waves, row, vdd):
+    """(x bits, y bits) that one row's cells held at the first edge, from power_up_measures."""
+    x_bits = y_bits = 0
+    for column in range(WIDTH):
+        if waves[f"pu_{row}_{column}_x"] > vdd / 2:
+            x_bits |= 1 << column
+        if waves[f"pu_{row}_{column}_y"] > vdd / 2:
+            y_bits |= 1 << column
+    return x_bits, y_bits
+
+
+def sides_match(x_bits, y_bits, key):
+    """A row's compare: x pulls its line down on a key bit of 0, y on a 1."""
+    return ((x_bits & ~key) | (y_bits & key)) & ((1 << WIDTH) - 1) == 0
 
 
 def storage_ic(prefix, data, care, columns=range(WIDTH)):
@@ -135,6 +215,29 @@ def wrong_flags(waves, clock, cycles, vdd):
     return wrong
 
 
+def pin_delays(waves, clock, cycles, vdd):
+    """CLK rise to the last MATCH or MATCH_RSV edge at the pins, in every search.
+
+    Each output's last crossing of VDD/2 between the search's CLK rise and
+    the next CLK rise (or the record's end) is taken; an output that keeps
+    its level through the cycle adds nothing. Returns (cycle, output, delay).
+    """
+    time = waves["time"]
+    outputs = [f"match_{i}" for i in range(WORDS)] + ["match_rsv"]
+    delays = []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "search":
+            continue
+        start, stop = clock.rise(index), min(clock.rise(index + 1), float(time[-1]))
+        for name in outputs:
+            edge = wf.last_crossing(time, waves[f"v({name})"], vdd / 2, start, stop)
+            if edge is not None:
+                delays.append((index, name.upper(), edge - start))
+    if not delays:
+        raise wf.MeasurementError("no MATCH edge in any search")
+    return delays
+
+
 def search_delays(waves, clock, cycles, vdd, period, joint=".", rows=None):
     """Latched-decision delay of every word (and the replica), or of rows, in every search."""
     delays = []
@@ -159,3 +262,26 @@ def decision_windows(clock, delays):
 def branch_power(waves, start, stop, vdd):
     return {branch: wf.supply_power(waves["time"], waves[f"i(vm_{branch})"], vdd, start, stop)
             for branch in BRANCHES}
+
+
+def judge(waves, clock, cycles, vdd, period, joint="."):
+    """Figures of a run of the macro pattern, in the bench's units, logged as read."""
+    unresolved = power_up(waves, clock, vdd)
+    wrong = wrong_flags(waves, clock, cycles, vdd)
+    for index, flag, want, have in wrong:
+        bench.log(f"cycle {index} ({cycles[index].kind}): {flag} is {have}, expected {want}")
+    delays = search_delays(waves, clock, cycles, vdd, period, joint)
+    worst = max(delays, key=lambda entry: entry[2])
+    bench.log(f"slowest latched decision: cycle {worst[0]}, row {worst[1]}, {worst[2] * 1e9:.3f} ns")
+    pins = max(pin_delays(waves, clock, cycles, vdd), key=lambda entry: entry[2])
+    bench.log(f"slowest pin: cycle {pins[0]}, {pins[1]}, {pins[2] * 1e9:.3f} ns after CLK rise, "
+              f"{(pins[2] - period / 2) * 1e9:.3f} ns after CLK fall")
+    windows = decision_windows(clock, delays)
+    return {"wrong_flags": len(wrong),
+            "search_delay_ns": worst[2] * 1e9,
+            "match_pin_delay_ns": pins[2] * 1e9,
+            "match_after_fall_ns": (pins[2] - period / 2) * 1e9,
+            "vref_excursion_mv": wf.excursion(waves["time"], waves["v(vref)"], windows) * 1e3,
+            "vbp_excursion_mv": wf.excursion(waves["time"], waves["v(xdut.vbp)"], windows) * 1e3,
+            "unresolved_cells": unresolved,
+            "reserved_wrong_decisions": reserved_decisions(waves, clock, cycles, vdd, period, joint)}

@@ -116,6 +116,14 @@ def first_crossing(time, value, level, edge="rise", after=-math.inf, before=math
     return float(inside[0])
 
 
+def last_crossing(time, value, level, after=-math.inf, before=math.inf):
+    """Last crossing either way within (after, before], or None where the
+    signal stays on one side."""
+    times = crossings(time, value, level, "both")
+    inside = times[(times > after) & (times <= before)]
+    return float(inside[-1]) if len(inside) else None
+
+
 def delay(time, start, stop, start_level, stop_level, start_edge="rise", stop_edge="rise",
           after=-math.inf, before=math.inf):
     """Delay from the first start crossing after `after` to the next stop crossing."""

@@ -107,3 +107,13 @@ Each entry is a design failure met while building the macro, with its cause and 
 **The sequencer deck's operating point.** With 93 flops and latches, the model's clock-cell deck reached its operating point by gmin or source stepping, and in the window record's first run it failed at three points (ss at -40 C and 1.20 V, ff at 25 C and 1.20 V and at 85 C and 1.08 V; a singular matrix at a capture flop's slave node, or 'source stepping failed'). These are the deck's first runs at those points, and the same failure as the seq_smoke deck's at ff 1.08 V 85 C (datasheet, section 10). Fix: the deck starts from zero (uic) with its supply ramped in 1 ns, 3 ns before the reset cycle; all 45 points then ran.
 
 **The margin's tail is mismatch, not process.** The long Monte Carlo (200 dies from the kit's statistical models, global and local together) put the one-mismatch margin at code 12 and 1.08 V 85 C at 94.8 mV worst and 191.7 mV mean with a 26.5 mV sigma, where the response surface's 3-sigma vector predicted 160.6 mV. The surfaces span the four corner shifts of the whole die and so carry no device mismatch, while the margin's spread comes from the stack, source and latch devices of single words. The delay and power surfaces came within 7.3 % and 1.8 %. Not fixed: the surfaces would need mismatch terms (or the margin a Monte Carlo of its own) to predict it. The specification's margin row is judged at each die's trimmed code on four samples a corner. The kit's statistical file also draws the PMOS mobility term with a malformed gauss() call, so it stays at its mean on every seed; the record says so.
+
+## 10. Whole-macro run cost and power-up
+
+**Every storage latch at its balance point.** The whole macro's operating point left all 544 storage latches of the seventeen stored rows at 0.574 V with 3.79 mA through the array at typical, and they regenerated together by round-off 0.35 to 0.76 ns into the transient. The run passed that burst by luck with the schematic channel and stopped on 'timestep too small' with the drawn channel under the array. Fix: the array's supply pin ramps from 0 V over 1 ns after the operating point, and the first edge comes 4 ns later. Each cell then settles on its own asymmetry: x and y carry the gates of the 1.2 um compare devices, so xb and yb rise first and every cell comes up storing don't-care. On the first 20 ns at typical all 544 latches were resolved within 1 ns, the array's current fell to 8 nA, and the unwritten reserved row held x = y = 0. The macro bench reads every latch's four nodes at the first edge and the reserved row's decision in every search.
+
+**A behavioural probe that doubled the matrix fill-in.** The first check of the power-up counted the latches near balance with one behavioural source a row, each reading the 64 nodes of its row. The matrix's fill-in rose from 65,858 to 120,674 non-zeros and its factor time by half, so an iteration cost 20 % more. Fix: the cell nodes are saved and measured once at the first edge, which leaves the matrix as it was.
+
+**Where a whole-macro run spends its time.** Measured on the macro bench at typical (gate netlist, schematic channel): 32,240 equations and about 9,300 devices (array 4,608, sequencer 3,124, channels 1,008, drivers 486, bias and SE generator 85). Over its first 20 ns the device evaluation took 65 % of the time, the LU factor 25 % and the solves 7 %. The whole run took 16,849 iterations over 3,754 accepted time points, 4.5 iterations a point: 148 points in a write cycle and 165 in a search, of which 100 a cycle are the 50 ps largest step through the quiet part of the cycle. Write cycles, 16 of the 24, therefore cost nearly as much as searches. A largest step of 100 ps or 200 ps cut the iterations of the first 60 ns (reset and ten writes) by 9 % and 11 %, and those of the slice's trim sweep not at all (29,607, 29,377 and 29,962 iterations at 50, 100 and 150 ps); 200 ps had stopped the slice's detector at ff 1.32 V 85 C and sf 1.08 V -40 C, so the step stays. KLU failed the operating point on a singular matrix at a sequencer cell's PSP noise node, then its gmin stepping, and was not pursued.
+
+**CPU time depends on the runs beside it.** The same trim deck took 99.9 CPU-seconds with one other run on the machine, 119.3 with about eight and 139 with about nine. The whole macro at typical ran at 134 ms an iteration (2,342 CPU-seconds) with several whole-macro runs beside it, against 70 to 85 ms in CI runs where it met mostly slice decks. A whole-macro run under such load passed signoff's 45-minute limit. Fix: the whole-macro benches have 60 minutes, and each ngspice run a CPU-time limit (55 minutes) in place of the bench's own wall-clock time-out. The CI's CPU figure is the one printed by its own run, whatever the load.
