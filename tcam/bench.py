@@ -173,11 +173,19 @@ class Deck:
         start = " uic" if self.uic else ""
         lines += [f".tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}{start}"]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=7", "save " + " ".join(self.saves + [measure[1] for measure in self.measures]), "run",
+                  "option numdgt=7", *save_lines(self.saves + [measure[1] for measure in self.measures]), "run",
                   f"wrdata {wave_file} " + " ".join(self.saves), "rusage traniter trantime",
                   *[f"meas tran {name} find {vector} at={time:.6g}" for name, vector, time in self.measures],
                   *self.control, ".endc", ".end", ""]
         return "\n".join(lines)
+
+
+SAVE_LINE = 100          # vectors a save line: a longer one is refused as 'too many args'
+
+
+def save_lines(vectors):
+    """save commands for vectors, a limited number on each line."""
+    return ["save " + " ".join(vectors[start:start + SAVE_LINE]) for start in range(0, len(vectors), SAVE_LINE)]
 
 
 # Below 0 C the conductance of nodes between off devices falls under the
@@ -195,7 +203,8 @@ def cold_options(header):
     return COLD_OPTIONS if temps and float(temps[-1]) < 0 else ""
 
 
-PROBLEM = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed", re.I)
+PROBLEM = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|source stepping failed|solution failed|"
+                     r"too many args", re.I)
 
 
 def _ngspice(deck, folder, name, cpu_limit_s):

@@ -330,3 +330,11 @@ def test_measures_are_read_by_name_and_a_missing_or_garbled_one_fails():
     text = deck.text("t.txt")
     assert "save v(a) v(b)" in text and "wrdata t.txt v(a)" in text.replace("  ", " ")
     assert "meas tran pu_b find v(b) at=5e-10" in text
+
+
+def test_long_save_lists_are_split_and_a_refused_save_fails_the_run():
+    vectors = [f"v(n{index})" for index in range(250)]
+    lines = bench.save_lines(vectors)
+    assert [len(line.split()) - 1 for line in lines] == [100, 100, 50]
+    assert " ".join(line[5:] for line in lines).split() == vectors
+    assert bench.problem_lines("save: too many args.\n") == ["save: too many args."]

@@ -123,8 +123,10 @@ def test_every_stored_latch_is_measured_once_at_the_first_edge(tmp_path):
     assert not any("xc17_" in vector for _, vector, _ in measures)
     text = deck.text("waves.txt")
     assert "meas tran pu_3_7_xb find v(xdut.xarr.xc3_7.xb) at=" in text
-    save = next(line for line in text.splitlines() if line.startswith("save "))
-    assert "v(xdut.xarr.xc0_0.x)" in save
+    saves = [line for line in text.splitlines() if line.startswith("save ")]
+    assert all(len(line.split()) <= 1 + bench.SAVE_LINE for line in saves)
+    saved = " ".join(saves).split()
+    assert "v(xdut.xarr.xc0_0.x)" in saved and "v(xdut.xarr.xc16_15.yb)" in saved and "v(vref)" in saved
     wrdata = next(line for line in text.splitlines() if line.startswith("wrdata "))
     assert "xarr" not in wrdata
 

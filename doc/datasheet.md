@@ -41,6 +41,8 @@ capture    ______________________________________________/---\__________________
 MATCH      ===================================================== valid by 4.5 ==
 ```
 
+At power-up every storage cell settles on its own asymmetry, because its x and y nodes carry the compare devices' gates. With the array's supply ramped from 0 V in 1 ns, as in the whole-macro benches, all 544 storage latches of the seventeen stored rows come up storing don't-care, so an unwritten word matches every key. Reset clears the valid bits, so a word that has not been written since reset never raises its MATCH bit, and MATCH_RSV stays low until the reserved word is written.
+
 A write raises one word line through the write clock gate and the decoded row select while the bit-line drivers hold the word. The address and data latches open only once CLK and the buffered write clock are both low, so new inputs cannot reach a word line that is still high.
 
 ## 4. Characteristics
