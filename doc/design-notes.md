@@ -119,3 +119,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 **CPU time depends on the runs beside it.** The same trim deck took 99.9 CPU-seconds with one other run on the machine, 119.3 with about eight and 139 with about nine. The whole macro at typical ran at 134 ms an iteration (2,342 CPU-seconds) with several whole-macro runs beside it, against 70 to 85 ms in CI runs where it met mostly slice decks. A whole-macro run under such load passed signoff's 45-minute limit. Fix: the whole-macro benches have 60 minutes, and each ngspice run a CPU-time limit (55 minutes) in place of the bench's own wall-clock time-out. The CI's CPU figure is the one printed by its own run, whatever the load.
 
 **The sequencer's inner logic in Icarus.** Of the sequencer's 246 cells (3,124 transistors), every cell that drives a pin, reads FLAG or DONE, or meets an analog node stays on transistors, with the clock cells those read and the flops on their clocks: 114 cells, 1,778 transistors. The other 132 cells (1,346 transistors: the command decode and flops, the valid bits and their clock gate, the address latches, the load enable and the row decode's inner gates) run as a d_cosim core of the same gate netlist, with 44 nets into it and 71 out of it through bridges (synth/partition.py writes both parts from the synthesised netlist). On the macro pattern at typical the mixed run took 15,921 iterations against 16,781 and about 36 % less CPU time an iteration, 40 % less in all for two runs started together; at ss 1.08 V -40 C 31 % less. Wrong flags were 0 in both; the slowest decision moved by -1.1 ps (typical) and -4.1 ps (ss cold), the slowest MATCH pin by -12 and -17 ps, VBP's excursion by -0.02 mV, and VREF's by -0.01 mV (typical) and +0.48 mV (ss cold, where its peak is the same and its starting level 0.45 mV lower). The mixed runs are slightly fast because a bridge has no input capacitance, so the moved cells' gate load leaves CLK, the inverted clock, WCLK and the pins (CLK reaches 50 % 3.4 ps earlier). Three traps: ngspice cuts trtol to 1 for the whole circuit once an XSPICE device is in it, so the mixed netlist sets xtrtol back to 7; d_cosim drives no output during the operating point, so the core's outputs start at 0 and the valid bits are unknown until the first reset, as on silicon; and the Icarus link cannot restart inside one ngspice process, so a deck with the core runs one transient. Every whole-macro bench but function_typical's run (the macro bench at typical) and the power bench takes the mixed sequencer; those two keep the whole gate netlist on transistors.
+
+**The power run in parts.** One ngspice run of the power bench's 27 cycles took 27 to 30 CPU-minutes, and 50 with several whole-macro runs beside it, over the 25 that a run may take; its writes alone took more than 25 on a loaded machine. Fix: the writes run in two parts, each resumed from the state that the one before saved (ngspice's snsave and snload), and the searches run in two halves side by side from the state after the writes. Each half repeats the search before its first measured one as a lead-in, because a search right after the writes drew 5.3 % more than one after a search and moved the average by 0.65 %. Against an unbroken run of the same deck the split gave 1.622 mW against 1.621 mW (each branch within 0.2 %), the same flags and decisions 3 to 6 ps earlier. The restart is not exact on the whole macro: on its first step every latch side held at VDD dips 0.14 mV and VBP moves 0.04 mV, where a pause and resume inside one process matched to 0.001 ps and small PSP decks with a MIM bias node restarted exactly; the cause was not found. A resumed deck carries no .control section (snload runs the deck's own one from time 0 and then fails its load), ends at the saved deck's stop time, and reports a failed load without the word error ("expected 257936, but got 258208"), so the bench reads those lines too. The snapshot is 5.7 MB; loading it takes about 23 s, mostly parsing the deck.
+
+**A save line too long.** The power-up measures put 1,088 cell nodes beside the 100 saved waveforms on one save line of 25,000 characters, which ngspice refused with 'save: too many args.' and no error. It then kept every one of the 32,000 nodes, about 1.5 GB a whole-macro run, and spent about a minute on the measures. The clean-clone CI run of commit dc29151 ran that way. Fix: save commands of at most 100 vectors, and the benches fail a run whose log says 'too many args'.
