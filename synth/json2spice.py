@@ -61,6 +61,24 @@ def sanitise(name):
     return name
 
 
+# internal nodes: public names first, then generated ones
+def name_nets(netnames, node_of, used):
+    for public in (True, False):
+        for name, info in sorted(netnames.items()):
+            if bool(info.get("hide_name", 0)) == public:
+                continue
+            bits = info["bits"]
+            for index, bit in enumerate(bits):
+                if not isinstance(bit, int) or bit in node_of:
+                    continue
+                base = sanitise(name) + (f"_{index}" if len(bits) > 1 else "")
+                node, serial = base, 1
+                while node in used:
+                    node, serial = f"{base}_{serial}", serial + 1
+                node_of[bit] = node
+                used.add(node)
+
+
 def main():
     arguments = sys.argv[1:]
     order = None
@@ -106,23 +124,7 @@ def main():
             fail(f"port {supply} clashes with a supply")
     used = set(port_nodes) | set(SUPPLIES)
 
-    # internal nodes: public names first, then generated ones
-    def name_nets(public):
-        for name, info in sorted(module["netnames"].items()):
-            if bool(info.get("hide_name", 0)) == public:
-                continue
-            bits = info["bits"]
-            for index, bit in enumerate(bits):
-                if not isinstance(bit, int) or bit in node_of:
-                    continue
-                base = sanitise(name) + (f"_{index}" if len(bits) > 1 else "")
-                node, serial = base, 1
-                while node in used:
-                    node, serial = f"{base}_{serial}", serial + 1
-                node_of[bit] = node
-                used.add(node)
-    name_nets(public=True)
-    name_nets(public=False)
+    name_nets(module["netnames"], node_of, used)
 
     # instances in kit pin order
     lines = []

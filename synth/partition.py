@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from json2spice import SUPPLIES, read_subckt_pins, sanitise  # noqa: E402
+from json2spice import SUPPLIES, name_nets, read_subckt_pins, sanitise  # noqa: E402
 
 DEFAULT_KIT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -192,24 +192,6 @@ def port_nodes(netlist, order):
     return node_of, nodes
 
 
-def name_nets(netlist, node_of, used):
-    """Internal nodes: public names first, then generated ones."""
-    for public in (True, False):
-        for name, info in sorted(netlist.netnames.items()):
-            if bool(info.get("hide_name", 0)) == public:
-                continue
-            bits = info["bits"]
-            for index, bit in enumerate(bits):
-                if not isinstance(bit, int) or bit in node_of:
-                    continue
-                base = sanitise(name) + (f"_{index}" if len(bits) > 1 else "")
-                node, serial = base, 1
-                while node in used:
-                    node, serial = f"{base}_{serial}", serial + 1
-                node_of[bit] = node
-                used.add(node)
-
-
 def unique(base, used):
     name, serial = base, 1
     while name.lower() in used:
@@ -316,7 +298,7 @@ def partition(design, top, order, analog_inputs, subckt_pins, subckt_transistors
     netlist = Netlist(design, top)
     order = order or list(netlist.ports)
     node_of, nodes = port_nodes(netlist, order)
-    name_nets(netlist, node_of, set(nodes) | set(SUPPLIES))
+    name_nets(netlist.netnames, node_of, set(nodes) | set(SUPPLIES))
     for name, (cell_type, connections, _) in netlist.cells.items():
         if cell_type not in subckt_pins:
             raise PartitionError(f"cell {name}: unknown kit cell {cell_type}")

@@ -1,24 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_flow.py: figures of the stock flow read from its metrics
 # ----------------------------------------------------------------------------
-import importlib.util
 import json
 import re
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests import ROOT, load_script
 
 
-def load_run():
-    spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
-
-run = load_run()
+run = load_script("flow/run.py", "flow_run")
 
 
 def final_metrics(setup_slow, setup_fast, hold_slow, hold_fast):

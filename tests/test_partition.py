@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_partition.py: sequencer split into kit cells and a d_cosim core
 # ----------------------------------------------------------------------------
-import importlib.util
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -10,22 +10,16 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests import ROOT, load_script
+
 CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "partition_small.json"
 KIT = CASES / "partition_kit.spice"
 BUILD = ROOT / "build" / "synth"
-KIT_VERILOG = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
-def load_partition():
-    spec = importlib.util.spec_from_file_location("partition", ROOT / "synth" / "partition.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-partition = load_partition()
+partition = load_script("synth/partition.py")
 
 
 def split(tmp_path, netlist=SMALL, order="CLK,A,B,FLAG,Y,ERR", analog="FLAG"):

@@ -92,7 +92,7 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs what the tests use and calls `make test`.
 
-Records too long for CI are make targets, each with its result in doc/: `make trim-macro` (the tester's trim on the whole macro), `make model-windows` (the model's trim windows over supply and temperature, doc/model-windows.md), `make monte-carlo` (200 dies from the kit's statistical models against the response surfaces, doc/monte-carlo.md) and `make routed-sen` (the routed sequencer in the whole macro).
+Records too long for CI are make targets, each with its result in doc/: `make trim-macro` (the tester's trim on the whole macro), `make model-windows` (the model's trim windows over supply and temperature, doc/model-windows.md), `make monte-carlo` (200 dies from the kit's statistical models against the response surfaces, doc/monte-carlo.md), `make routed-sen` (the routed sequencer in the whole macro) and `make cosim-check` (the sequencer with its inner logic in Icarus against its gate netlist in the whole macro, typical and ss 1.08 V -40 C; not run yet, the datasheet's section 12 gives the same comparison from a script outside the project).
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module (klayout, installed by .ci/run), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. A row not yet met stands in signoff/pending with its best figure and reason, and is printed by every CI run.
 
@@ -101,7 +101,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | folder | contents |
 |---|---|
 | circuit/ | hand-written SPICE blocks, one per file, and gen_netlists.py with its generated array, macro top and trim slice |
-| rtl/, synth/ | the sequencer and its Yosys synthesis to kit cells (synth/seq.mk) |
+| rtl/, synth/ | the sequencer, its Yosys synthesis to kit cells (synth/seq.mk), and its split into cells kept on transistors and a d_cosim core (synth/partition.py) |
 | tcam/ | trim procedure, measurements, test pattern, response surfaces and bench drivers (Python) |
 | benches/ | command benches run by signoff (macro, trim, power, rsm, model, modelparams, seqbench, seqreset), recorded benches (trim_macro, model_windows, routed_sen, long_mc), the logic benches (benches/logic) and block decks (benches/blocks, run with benches/blocks/run) |
 | model/ | the real-number SystemVerilog model of the array and channels, and the macro model under the sequencer's RTL |

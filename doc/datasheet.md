@@ -19,7 +19,7 @@ The macro's pins are listed in the table below.
 | TRIM[3:0] | in | static trim code, one for the whole macro |
 | IBIAS | in | bias current, 10 uA sunk from the pin |
 | VREF | in | latch reference, 0.40 V, decoupled on chip |
-| MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search; valid 2.0 ns after CLK fall (1.23 ns at ss 1.08 V 85 C, seq_smoke block bench) |
+| MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search; valid 2.0 ns after CLK fall (last edge 1.39 ns after CLK fall at ss 1.08 V -40 C in the whole macro, section 4) |
 | ERR | out | this cycle's command was refused, or its sense enable never fired |
 | VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
 
@@ -47,12 +47,15 @@ A write raises one word line through the write clock gate and the decoded row se
 
 ## 4. Characteristics
 
-The table below gives the characteristics at the five corners, on transistors with the channel's schematic, from the clean-clone CI run of commit f8235dd (trim bench: four mismatch samples a corner; macro bench: the whole macro after the slice's trim of the same die). The timing slack is the time from the latest latched decision at the tester's code to CLK fall, where the flags are captured (section 3).
+The table below gives the characteristics at the five corners, on transistors with the channel's schematic (trim bench: four mismatch samples a corner; macro bench: the whole macro after the slice's trim of the same die). The macro bench's rows come from the clean-clone CI run of commit f186778, where the sequencer's inner logic ran in Icarus at every corner but typical (section 12), and the trim bench's rows from the clean-clone CI run of commit f8235dd. The timing slack is the time from the latest latched decision at the tester's code to CLK fall, where the flags are captured (section 3). MATCH is timed at the pins with 10 fF on each, from CLK rise and from CLK fall to the last edge of any MATCH bit in any search.
 
 | characteristic | typ 1.20 V 25 C | ss 1.08 V 85 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.08 V -40 C |
 |---|---|---|---|---|---|
 | wrong flags, 16 writes and 7 searches | 0 | 0 | 0 | 0 | 0 |
-| search delay, CLK rise to the latched decision, slowest word (ns) | 1.523 | 2.117 | 2.202 | 1.196 | 1.850 |
+| search delay, CLK rise to the latched decision, slowest word (ns) | 1.523 | 2.114 | 2.195 | 1.193 | 1.846 |
+| CLK rise to the last MATCH edge at the pins (ns) | 3.392 | 3.869 | 3.890 | 3.128 | 3.580 |
+| CLK fall to the last MATCH edge at the pins (ns) | 0.892 | 1.369 | 1.390 | 0.628 | 1.080 |
+| storage latches near their balance point at the first edge | 0 | 0 | 0 | 0 | 0 |
 | VREF / VBP excursion through a search, whole macro (mV) | 8.9 / 7.0 | 8.3 / 5.5 | 8.1 / 5.5 | 11.5 / 8.5 | 9.3 / 6.5 |
 | tester's code (picked at 1.08 V 85 C) | 7 | 6 | 6 | 7 | 6 |
 | trim window at the corner (codes) | 16 | 14 | 16 | 16 | 16 |
@@ -194,6 +197,19 @@ The parameters come from block simulations at the same corner, made by tcam/mode
 The routed block has 398 cells, 24 of them clock-tree buffers and about 90 repair buffers, and the run takes 83 s on two cores. The flow keeps the instantiated clock cells: CLK itself drives only its eight clock-gate and inverter pins with no tree, and trees are built on the inverted clock, the latch enable, the valid clock and the capture clock alone. Without this, the stock tree put SEN 0.7 ns late. One arc is cut in the SDC, the latch enable's input from WCLK. Without the cut, the timer closes the address and data latches at WCLK rise and asks the pins for a 0.7 ns hold. The latches' hold until WCLK falls is therefore not timed by the flow, and the logic bench and the seq_valid block deck cover it instead.
 
 **Routed against synthesised netlist.** `make routed-sen` converts the routed netlist (cells only, no wire parasitics) to SPICE with synth/json2spice.py and runs the whole macro at ss 1.08 V 85 C, code 6, once with each netlist (routed_sen bench). CLK to SEN at the SE generator was 0.320 ns with the synthesised netlist and 0.316 ns with the routed one, and the search delay 2.117 ns and 2.110 ns, with no wrong flag in either run (commit 753cace). The routed netlist's clock tree and repair buffers leave the search path as it was: its SEN path is the same instantiated clock gate and buffer.
+
+**Inner logic in Icarus.** In the whole-macro runs of the macro bench away from typical, of macro250 and of the model bench, the sequencer's inner logic runs as an XSPICE d_cosim core of the same gate netlist in Icarus, and every cell that drives a pin, reads FLAG or DONE, or meets an analog node stays on transistors (synth/partition.py writes both parts: 114 cells and 1,778 transistors kept, 132 cells and 1,346 transistors moved, 44 nets into the core and 71 out through bridges with 10 ps input and 60 ps output edges). The macro bench at typical (row function_typical) and the power bench keep the whole gate netlist on transistors. The table below compares the two on the macro pattern at code 7 (the same decks, run side by side by a script outside the project; `make cosim-check` records the same comparison and was not run).
+
+| figure | typ, gates | typ, mixed | ss 1.08 V -40 C, gates | ss 1.08 V -40 C, mixed |
+|---|---|---|---|---|
+| wrong flags | 0 | 0 | 0 | 0 |
+| search delay (ns) | 1.5233 | 1.5222 | 2.1618 | 2.1577 |
+| CLK rise to the last MATCH edge (ns) | 3.3918 | 3.3797 | 3.9034 | 3.8862 |
+| VREF / VBP excursion (mV) | 8.813 / 7.012 | 8.805 / 6.992 | 8.072 / 5.547 | 8.549 / 5.528 |
+| transient iterations | 16,781 | 15,921 | 16,494 | 16,014 |
+| CPU time (s) | 3,028 | 1,832 | 2,072 | 1,431 |
+
+The mixed runs are a few ps fast, because a bridge has no input capacitance and the moved cells' gate load leaves CLK, the inverted clock, WCLK and the pins. At ss 1.08 V -40 C VREF's peak is the same in both runs and its level at CLK rise 0.45 mV lower in the mixed one, which is the difference in its excursion. The typical pair ran side by side; repeated runs of one deck moved their CPU time by up to 14 % with the machine's load, while their iterations and figures stayed exactly the same.
 
 **Gate netlists in SPICE.** The sequencer's SPICE netlist is written by synth/json2spice.py from Yosys's JSON, not by Yosys's own write_spice. write_spice orders each cell's pins as the Liberty file does (buf_8 as A X, lgcp_1 as CLK GATE GCLK), where the kit's subcircuits put the output first, and it gives neither the cells nor the top their supply pins. json2spice takes each cell's pin order from the kit's subcircuit lines, appends the supplies, fixes the top's port order, and refuses unknown cells and constants.
 
