@@ -61,6 +61,30 @@ def sanitise(name):
     return name
 
 
+# a cell's nodes in its kit subcircuit's pin order
+def pin_nodes(cell_name, cell_type, connections, order, node_of):
+    for pin in connections:
+        if pin not in order:
+            raise ValueError(f"cell {cell_name} ({cell_type}): pin {pin} not on its .subckt line")
+    nodes = []
+    for pin in order:
+        if pin in SUPPLIES:
+            nodes.append(pin)
+            continue
+        if pin not in connections:
+            raise ValueError(f"cell {cell_name} ({cell_type}): pin {pin} unconnected")
+        bits = connections[pin]
+        if len(bits) != 1:
+            raise ValueError(f"cell {cell_name} ({cell_type}): pin {pin} is {len(bits)} bits wide")
+        bit = bits[0]
+        if not isinstance(bit, int):
+            raise ValueError(f"cell {cell_name} ({cell_type}): pin {pin} on constant {bit}; map it to a tie cell")
+        if bit not in node_of:
+            node_of[bit] = f"net{bit}"
+        nodes.append(node_of[bit])
+    return nodes
+
+
 # internal nodes: public names first, then generated ones
 def name_nets(netnames, node_of, used):
     for public in (True, False):
@@ -135,27 +159,10 @@ def main():
         cell_type = cell["type"]
         if cell_type not in subckt_pins:
             fail(f"cell {cell_name}: unknown kit cell {cell_type}")
-        order = subckt_pins[cell_type]
-        connections = cell["connections"]
-        for pin in connections:
-            if pin not in order:
-                fail(f"cell {cell_name} ({cell_type}): pin {pin} not on its .subckt line")
-        nodes = []
-        for pin in order:
-            if pin in SUPPLIES:
-                nodes.append(pin)
-                continue
-            if pin not in connections:
-                fail(f"cell {cell_name} ({cell_type}): pin {pin} unconnected")
-            bits = connections[pin]
-            if len(bits) != 1:
-                fail(f"cell {cell_name} ({cell_type}): pin {pin} is {len(bits)} bits wide")
-            bit = bits[0]
-            if not isinstance(bit, int):
-                fail(f"cell {cell_name} ({cell_type}): pin {pin} on constant {bit}; map it to a tie cell")
-            if bit not in node_of:
-                node_of[bit] = f"net{bit}"
-            nodes.append(node_of[bit])
+        try:
+            nodes = pin_nodes(cell_name, cell_type, cell["connections"], subckt_pins[cell_type], node_of)
+        except ValueError as error:
+            fail(str(error))
         instance, serial = "X" + sanitise(cell_name), 1
         while instance in instances:
             instance, serial = f"X{sanitise(cell_name)}_{serial}", serial + 1

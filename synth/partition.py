@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from json2spice import SUPPLIES, name_nets, read_subckt_pins, sanitise  # noqa: E402
+from json2spice import SUPPLIES, name_nets, pin_nodes, read_subckt_pins, sanitise  # noqa: E402
 
 DEFAULT_KIT = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -244,21 +244,10 @@ def cell_line(name, netlist, node_of, subckt_pins, used):
     cell_type, connections, _ = netlist.cells[name]
     if cell_type not in subckt_pins:
         raise PartitionError(f"cell {name}: unknown kit cell {cell_type}")
-    order = subckt_pins[cell_type]
-    for pin in connections:
-        if pin not in order:
-            raise PartitionError(f"cell {name} ({cell_type}): pin {pin} not on its .subckt line")
-    nodes = []
-    for pin in order:
-        if pin in SUPPLIES:
-            nodes.append(pin)
-            continue
-        if pin not in connections:
-            raise PartitionError(f"cell {name} ({cell_type}): pin {pin} unconnected")
-        bit = connections[pin][0]
-        if not isinstance(bit, int):
-            raise PartitionError(f"cell {name} ({cell_type}): pin {pin} on constant {bit}; map it to a tie cell")
-        nodes.append(node_of[bit])
+    try:
+        nodes = pin_nodes(name, cell_type, connections, subckt_pins[cell_type], node_of)
+    except ValueError as error:
+        raise PartitionError(str(error)) from None
     return f"{unique('X' + sanitise(name), used)} {' '.join(nodes)} {cell_type}"
 
 
