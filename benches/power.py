@@ -23,7 +23,6 @@ SEED = 20261225
 SEARCHES = 10
 HALF = SEARCHES // 2
 PERIOD = 5e-9
-RUN_LIMIT_S = 25 * 60
 WRITE_PARTS = 2
 # Each run of the writes stops this long before a CLK rise, once the cycle's
 # outputs have been read, and the last one before the last write's rise: the
@@ -119,16 +118,16 @@ def main():
     # parts, each resumed from the last one's snapshot, and the two halves
     # run side by side from the last.
     folder = corner.folder / "power"
-    writes = bench.snapshot_run(decks[0], folder, "writes1", stops[0], RUN_LIMIT_S)
+    writes = bench.snapshot_run(decks[0], folder, "writes1", stops[0])
     macro.require_power_up(writes, clock, corner.vdd)
     for part, pause in enumerate(stops[1:], start=2):
         waves = bench.resumed_run(decks[0], folder, f"writes{part}", f"writes{part - 1}{bench.SNAPSHOT_SUFFIX}",
-                                  float(writes["time"][-1]), at=pause, cpu_limit_s=RUN_LIMIT_S)
+                                  float(writes["time"][-1]), at=pause)
         writes = bench.joined(writes, waves)
     snapshot = f"writes{WRITE_PARTS}{bench.SNAPSHOT_SUFFIX}"
     start = float(writes["time"][-1])
-    resumed = bench.side_by_side([(bench.resumed_run, (deck, folder, f"searches{half + 1}", snapshot, start, None,
-                                                       RUN_LIMIT_S)) for half, deck in enumerate(decks)])
+    resumed = bench.side_by_side([(bench.resumed_run, (deck, folder, f"searches{half + 1}", snapshot, start))
+                                  for half, deck in enumerate(decks)])
     records = [bench.joined(writes, waves) for waves in resumed]
 
     # figures

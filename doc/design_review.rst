@@ -246,3 +246,38 @@ Findings R22 to R35 were made on the third landing's circuits, benches, drawn ch
      - deviation kept
      - Open.
      - signoff/pending, strongarm_latch.
+
+5. CI cost
+==========
+
+The CI must finish within its 120 minutes on a machine that may have two cores, which sets the aim of 200 CPU-minutes of simulation and no run over 25 (R12, R20, R31). The rows below give what was done against each finding on cost, and what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R31
+     - 316.5 to 342.3 CPU-minutes on the developers' machine, 436.7 on the review's; a whole-macro run of 26 to 33 CPU-minutes against a 45-minute wall limit, all five timed out with four more simulations beside them.
+     - CI over its time
+     - Measured where a whole-macro run spends its time (design notes, section 10). The sequencer's inner logic runs in Icarus in six of the eight whole-macro runs (36 % less CPU time an iteration at equal load, 5 % fewer iterations). The power bench runs as four ngspice runs of at most about 20 CPU-minutes. A save line too long, which had made ngspice keep every node, is mended. The macro, macro250 and power benches have 80 minutes. Not enough: the CPU time of a run grows by up to 2.6 times with the runs beside it (a trim deck at 3.4 ms an iteration alone, 4.5 with the CI's five whole-macro runs beside it, 8.9 with every node saved), so the CI's total did not fall. Open, on signoff/pending as ci_budget.
+     - CI prints its CPU-minutes per bench, its longest bench run and ngspice run, and its wall time; README, section 2.
+   * - (remark)
+     - A run stopped by a time-out wrote no CPU record, so the report read low.
+     - budget misread
+     - Every ngspice run leaves a mark as it starts; the report names each run with a mark and no record and calls its total incomplete.
+     - tests/test_cpu.py.
+   * - (remark)
+     - The benches' own wall-clock time-out made a verdict depend on the machine's load.
+     - verdict by load
+     - Each ngspice run has a CPU-time limit (75 minutes) instead.
+     - tests/test_bench.py (a run stopped by its CPU limit fails and leaves its records).
+   * - (remark)
+     - The power bench averaged nine searches and gave no spread.
+     - figure without its spread
+     - Each search's power is logged and the spread printed (power.supply_spread_mw).
+     - tests/test_power.py.

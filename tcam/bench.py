@@ -271,9 +271,9 @@ def problem_lines(output):
 
 
 # One ngspice run's limit, in CPU time, which a busy machine stretches less
-# than wall time: a whole-macro run takes 20 to 39 CPU-minutes, by how much
+# than wall time: a whole-macro run takes 20 to 45 CPU-minutes, by how much
 # memory traffic the runs beside it make.
-RUN_LIMIT_S = 55 * 60
+RUN_LIMIT_S = 75 * 60
 
 
 def run(deck, folder, name, cpu_limit_s=RUN_LIMIT_S):

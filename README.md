@@ -22,14 +22,17 @@ tcam16x16 is a 16-word by 16-bit ternary content-addressable memory for microcon
 
 ## 2. Results
 
-Figures come from the runs named in the last column. **CI** is the clean-clone run of `.ci/run` on commit eeac48f, whose benches run the channel's schematic under the array; **CI-x** is the clean-clone run on commit 61cd39a, whose benches ran the channel's extraction under the array. Only SIGNOFF PASS is signed off, and this is not: the rows still open are on signoff/pending, with their reasons.
+Figures come from the runs named in the last column. **CI** is the clean-clone run of `.ci/run` on commit f186778, in which every whole-macro bench but the macro bench at typical and the power bench ran the sequencer's inner logic in Icarus; **CI-e** is the clean-clone run on commit eeac48f, before that change; both run the channel's schematic under the array. **CI-x** is the clean-clone run on commit 61cd39a, whose benches ran the channel's extraction under the array. Only SIGNOFF PASS is signed off, and this is not: the rows still open are on signoff/pending, with their reasons.
 
 | figure (row) | specification | result | run |
 |---|---|---|---|
 | wrong flags, 16 writes and 7 searches, typical (function_typical) | 0 | 0 | CI, macro |
 | wrong flags, same pattern (function_corners) | 0 at every corner | 0 at all five corners; with the extraction under the array, 0 at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C | CI, CI-x, macro |
-| search delay, CLK rise to the latched decision, slowest word (search_delay) | at most 2.5 ns | 1.523 ns typ, 2.117 ns ss 1.08 V 85 C, 2.202 ns ss 1.08 V -40 C, 1.196 ns ff 1.32 V 85 C, 1.850 ns sf 1.08 V -40 C; with the extraction 2.273, 2.397 and 1.928 ns at the last three | CI, CI-x, macro |
-| VREF and VBP excursions through each search of the whole macro | none (reported) | VREF 8.1 to 11.5 mV, VBP 5.5 to 8.5 mV | CI, macro |
+| search delay, CLK rise to the latched decision, slowest word (search_delay) | at most 2.5 ns | 1.523 ns typ, 2.114 ns ss 1.08 V 85 C, 2.195 ns ss 1.08 V -40 C, 1.193 ns ff 1.32 V 85 C, 1.846 ns sf 1.08 V -40 C (CI-e: 1.523, 2.117, 2.202, 1.196 and 1.850 ns; the mixed sequencer is 3 to 7 ps faster); with the extraction 2.273, 2.397 and 1.928 ns at ss 85 C, ss -40 C and sf | CI, CI-e, CI-x, macro |
+| CLK fall to the last MATCH edge at the pins, slowest output (match_at_pins, own row) | at most 2.0 ns, the datasheet's output valid time | 0.892 ns typ, 1.369 ns ss 1.08 V 85 C, 1.390 ns ss 1.08 V -40 C, 0.628 ns ff 1.32 V 85 C, 1.080 ns sf 1.08 V -40 C (3.392 to 3.890 ns after CLK rise) | CI, macro |
+| storage latches near their balance point at the first edge, after the array's supply ramp (array_power_up, own row) | 0 | 0 at every corner (all 544 before the ramp) | CI, macro |
+| searches in which the unwritten reserved row decided against its power-up word (reserved_row_decisions, own row) | 0 | 0 at every corner; the row powers up storing don't-care | CI, macro |
+| VREF and VBP excursions through each search of the whole macro | none (reported) | VREF 8.6 to 11.6 mV, VBP 5.5 to 8.5 mV (CI-e: 8.1 to 11.5 and 5.5 to 8.5 mV) | CI, macro |
 | wrong flags and search delay at 250 MHz, typical (search_250mhz, stretch) | 0 | 0, 1.524 ns | CI, macro250 |
 | one-mismatch margin below the latch trip point, worst word, at the tester's code (mismatch_margin) | at least 150 mV at every corner and sample | 227.2 to 277.3 mV in the plain runs; worst of the twenty samples 208.8 mV (ss 1.08 V 85 C, sample 4); with the extraction 217.0 mV worst | CI, CI-x, trim |
 | trim window at the corner's own supply and temperature (trim_window) | at least 3 codes | 14 (ss 1.08 V 85 C), 16 at the other four corners | CI, trim |
@@ -47,7 +50,7 @@ Figures come from the runs named in the last column. **CI** is the clean-clone r
 | drawn channel in the trim slice: one-mismatch margin, worst of four samples (channel_mismatch_margin) | at least 150 mV | 217.0 mV (ff 1.32 V 85 C, sample 1); 247.8 to 262.2 mV at the two cold corners | CI, channel |
 | drawn channel in the trim slice: wrong flags at the tester's code (channel_matched_words, own row) | 0 | 0 in all 20 runs; worst timing slack 0.149 ns (ss 1.08 V -40 C, sample 2) | CI, channel |
 | slice's trim against the whole macro's, 1.08 V 85 C, typical die (R5) | within one code | codes 5 (slice) and 4 (macro); windows 0 to 11 and 0 to 9 | `make trim-macro`, commit 3f17648 |
-| real-number model's search delay against the transistors', typical, code 8 (model_agreement) | within 15 % | 3.09 %: 1.442 ns on the model, 1.488 ns on transistors; no wrong flag in either | CI, model |
+| real-number model's search delay against the transistors', typical, code 8 (model_agreement) | within 15 % | 3.19 %: 1.442 ns on the model, 1.490 ns on transistors with the sequencer's inner logic in Icarus (CI-e, whole gate netlist: 3.09 %, 1.488 ns); no wrong flag in either | CI, model |
 | one-miss line level I R_stack at code 8 from the model's block simulations (miss_level_budget, own row) | at most 170 mV | 107.5 mV (54.0 uA, 1.989 kOhm) | CI, modelparams |
 | sequencer's self-checking bench on the model (logic_bench) | 0 failures | 0 failures in 3,633 checks | CI, seqbench |
 | outputs unknown after reset, RTL and gate netlist (logic_reset) | 0 | 0 | CI, seqreset |

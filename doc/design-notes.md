@@ -116,7 +116,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Where a whole-macro run spends its time.** Measured on the macro bench at typical (gate netlist, schematic channel): 32,240 equations and about 9,300 devices (array 4,608, sequencer 3,124, channels 1,008, drivers 486, bias and SE generator 85). Over its first 20 ns the device evaluation took 65 % of the time, the LU factor 25 % and the solves 7 %. The whole run took 16,849 iterations over 3,754 accepted time points, 4.5 iterations a point: 148 points in a write cycle and 165 in a search, of which 100 a cycle are the 50 ps largest step through the quiet part of the cycle. Write cycles, 16 of the 24, therefore cost nearly as much as searches. A largest step of 100 ps or 200 ps cut the iterations of the first 60 ns (reset and ten writes) by 9 % and 11 %, and those of the slice's trim sweep not at all (29,607, 29,377 and 29,962 iterations at 50, 100 and 150 ps); 200 ps had stopped the slice's detector at ff 1.32 V 85 C and sf 1.08 V -40 C, so the step stays. KLU failed the operating point on a singular matrix at a sequencer cell's PSP noise node, then its gmin stepping, and was not pursued.
 
-**CPU time depends on the runs beside it.** The same trim deck took 99.9 CPU-seconds with one other run on the machine, 119.3 with about eight and 139 with about nine. The whole macro at typical ran at 134 ms an iteration (2,342 CPU-seconds) with several whole-macro runs beside it, against 70 to 85 ms in CI runs where it met mostly slice decks. A whole-macro run under such load passed signoff's 45-minute limit. Fix: the whole-macro benches have 60 minutes, and each ngspice run a CPU-time limit (55 minutes) in place of the bench's own wall-clock time-out. The CI's CPU figure is the one printed by its own run, whatever the load.
+**CPU time depends on the runs beside it.** The same trim deck took 99.9 CPU-seconds with one other run on the machine, 119.3 with about eight and 139 with about nine. The whole macro at typical ran at 134 ms an iteration (2,342 CPU-seconds) with several whole-macro runs beside it, against 70 to 85 ms in CI runs where it met mostly slice decks. A whole-macro run under such load passed signoff's 45-minute limit. Fix: the macro, macro250 and power benches have 80 minutes, and each ngspice run a CPU-time limit (75 minutes) in place of the bench's own wall-clock time-out. The CI's CPU figure is the one printed by its own run, whatever the load.
 
 **The sequencer's inner logic in Icarus.** Of the sequencer's 246 cells (3,124 transistors), every cell that drives a pin, reads FLAG or DONE, or meets an analog node stays on transistors, with the clock cells those read and the flops on their clocks: 114 cells, 1,778 transistors. The other 132 cells (1,346 transistors: the command decode and flops, the valid bits and their clock gate, the address latches, the load enable and the row decode's inner gates) run as a d_cosim core of the same gate netlist, with 44 nets into it and 71 out of it through bridges (synth/partition.py writes both parts from the synthesised netlist). On the macro pattern at typical the mixed run took 15,921 iterations against 16,781 and about 36 % less CPU time an iteration, 40 % less in all for two runs started together; at ss 1.08 V -40 C 31 % less. Wrong flags were 0 in both; the slowest decision moved by -1.1 ps (typical) and -4.1 ps (ss cold), the slowest MATCH pin by -12 and -17 ps, VBP's excursion by -0.02 mV, and VREF's by -0.01 mV (typical) and +0.48 mV (ss cold, where its peak is the same and its starting level 0.45 mV lower). The mixed runs are slightly fast because a bridge has no input capacitance, so the moved cells' gate load leaves CLK, the inverted clock, WCLK and the pins (CLK reaches 50 % 3.4 ps earlier). Three traps: ngspice cuts trtol to 1 for the whole circuit once an XSPICE device is in it, so the mixed netlist sets xtrtol back to 7; d_cosim drives no output during the operating point, so the core's outputs start at 0 and the valid bits are unknown until the first reset, as on silicon; and the Icarus link cannot restart inside one ngspice process, so a deck with the core runs one transient. Every whole-macro bench but function_typical's run (the macro bench at typical) and the power bench takes the mixed sequencer; those two keep the whole gate netlist on transistors.
 
