@@ -56,7 +56,7 @@ The table below gives the characteristics at the five corners, on transistors wi
 | CLK rise to the last MATCH edge at the pins (ns) | 3.392 | 3.869 | 3.890 | 3.128 | 3.580 |
 | CLK fall to the last MATCH edge at the pins (ns) | 0.892 | 1.369 | 1.390 | 0.628 | 1.080 |
 | storage latches near their balance point at the first edge | 0 | 0 | 0 | 0 | 0 |
-| VREF / VBP excursion through a search, whole macro (mV) | 8.9 / 7.0 | 8.3 / 5.5 | 8.1 / 5.5 | 11.5 / 8.5 | 9.3 / 6.5 |
+| VREF / VBP excursion through a search, whole macro (mV) | 8.8 / 7.0 | 8.6 / 5.5 | 8.6 / 5.5 | 11.6 / 8.5 | 9.2 / 6.5 |
 | tester's code (picked at 1.08 V 85 C) | 7 | 6 | 6 | 7 | 6 |
 | trim window at the corner (codes) | 16 | 14 | 16 | 16 | 16 |
 | one-mismatch margin below the trip point, plain (mV) | 277.3 | 227.2 | 253.1 | 275.2 | 258.2 |
