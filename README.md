@@ -41,7 +41,7 @@ Figures come from the runs named in the last column. **CI** is the clean-clone r
 | wrong flags of matching and one-mismatch words at the tester's code (matched_words_under_mismatch, own row) | 0 | 0 in all 25 runs, and in all 25 with the extraction | CI, CI-x, trim |
 | timing slack of the latest decision before CLK fall, at the tester's code | aim 0.15 ns | 0.382 ns (ss 1.08 V -40 C) to 1.297 ns (ff) in the plain runs, 0.246 ns worst sample; with the extraction 0.149 ns worst sample (ss 1.08 V -40 C) | CI, CI-x, trim |
 | VREF excursion through a decision (vref_excursion, own row) | at most 15 mV | 4.6 to 9.0 mV | CI, trim |
-| average supply power, 200 MHz, random keys, typical (power) | at most 1.5 mW | 1.604 mW: sense channels 0.778, bias and SE generator 0.397, sequencer 0.295, drivers 0.134, array 0.00004 | CI-e, power |
+| average supply power, 200 MHz, random keys, typical (power) | at most 1.5 mW | 1.622 mW: sense channels 0.793, bias and SE generator 0.397, sequencer 0.298, drivers 0.134, array 0.00004; 0.200 mW between the highest and lowest search (CI-e, one run: 1.604 mW) | CI, CI-e, power |
 | narrowest window at the 3-sigma vectors of delay, margin and power (worst_case_trimmable) | at least 1 code | 12 codes (delay 16, margin 12, power 16) | CI-e, rsm |
 | response surface against a 10-draw Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.13 % | CI-e, rsm |
 | detector's auto-zero loop: phase margin; start-up residue after two precharges (autozero_phase_margin, autozero_startup, own rows) | at least 60 degrees; at most 5 mV | 127.8 to 151.2 degrees; 4.87 mV worst (ss 1.08 V 85 C, from VDD) | CI-e, segen_az |
@@ -65,19 +65,19 @@ The picture shows the trim slice at typical at the tester's code 7, from the tri
 
 ### Run time
 
-Each ngspice run records its own CPU time, and `make test` prints the sum per bench, the longest bench run, the longest ngspice run and the total after the sign-off, and names every run stopped before it wrote its record. The table gives the tcam16x16 configuration of the clean-clone CI run of commit f186778 as its benches finished (the power bench's search halves, the planted faults and the tcam_channel configuration were still running when it was written), beside the clean-clone CI run of commit eeac48f (wall time 3,453 s on 8 cores). In the run of commit f186778 the response-surface bench passed its 25-minute limit beside five whole-macro runs and was stopped, so that run does not sign off; the bench now has 50 minutes.
+Each ngspice run records its own CPU time, and `make test` prints the sum per bench, the longest bench run, the longest ngspice run and the total after the sign-off, and names every run stopped before it wrote its record. The table gives the tcam16x16 configuration of the clean-clone CI run of commit f186778 as its benches finished (the planted faults and the tcam_channel configuration were still running when it was written), beside the clean-clone CI run of commit eeac48f (wall time 3,453 s on 8 cores). In the run of commit f186778 the response-surface bench passed its 25-minute limit beside five whole-macro runs and was stopped, so that run does not sign off; the bench now has 50 minutes.
 
 | bench | runs | CPU-minutes, f186778 | CPU-minutes, eeac48f |
 |---|---|---|---|
 | trim (slice: tester's sweep at 1.08 V 85 C, corner sweep or judged searches, trip bisection) | 25 | 92.0 | 53.0 |
 | macro (slice trim, then the whole macro: reset, 16 writes, 7 searches) | 5 | 167.0 (29.2 to 30.6 a run with the inner logic in Icarus, 47.8 at typical on the whole gate netlist) | 107.7 |
 | macro250 (inner logic in Icarus) | 1 | 29.8 | 23.6 |
-| power (slice trim, writes in two runs, 10 random searches in two runs side by side) | 1 | 29.6 before the searches (trim 2.3, writes 16.3 and 10.9) | 27.1 |
+| power (slice trim, writes in two runs, 10 random searches in two runs side by side) | 1 | 52.1 (trim 2.3, writes 16.3 and 10.9, searches about 11 each) | 27.1 |
 | rsm (two workers) | 1 | more than 43.8, stopped | 26.5 |
 | model (the model's block decks, then 6 cycles of the whole macro, inner logic in Icarus) | 1 | 11.8 | 9.0 |
 | modelparams, seqbench (the model's block decks each) | 2 | 7.1 | 8.8 |
 | channel (the drawn channel's extraction in the trim slice, tcam_channel configuration) | 20 | not finished | 60.7 |
-| total | | more than 380 for these benches | 316.5 |
+| total | | more than 406 for these benches | 316.5 |
 
 The totals cannot be compared. Each run's CPU time grows with the runs beside it, and in the run of commit f186778 five whole-macro runs started together: a trim deck ran at 5.8 ms an iteration there against 3.3 in the run of eeac48f and 3.4 alone, and the whole macro at typical at 161 ms against 70 to 85. At equal load, side by side, the macro pattern took 31 to 40 % less CPU time with the sequencer's inner logic in Icarus (datasheet, section 12), and every ngspice run of the power bench stays under 25 CPU-minutes. The aims of 200 CPU-minutes and 25 a run are not met, and are on the pending list with their attempts (ci_budget). The flow bench adds OpenROAD's own time (about 100 CPU-seconds on two cores), which the ngspice sum leaves out. Earlier totals: about 590 on the first cut, about 230 on this design's first integration (sign-off run of commit fb4f021, whose four macro runs timed out), about 240 on commit 0e85662, 302 on commit f8235dd and 316.5 on commit eeac48f.
 
