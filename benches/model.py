@@ -36,7 +36,7 @@ def transistor_delay(corner, folder, blocks):
     run = macro.MacroRun(cycles(), PERIOD, corner.vdd, CODE, joint=blocks.joint, sequencer=macro.MIXED_SEQUENCER)
     deck, clock = run.deck(corner.header.read_text(), corner)
     waves = bench.run(deck, folder, "macro")
-    macro.require_power_up(waves, clock, corner.vdd)
+    macro.require_power_up(waves, corner.vdd)
     wrong = macro.wrong_flags(waves, clock, run.cycles, corner.vdd)
     bench.figure("transistor_wrong_flags", len(wrong))
     rows = sorted(WORDS) + [macro.REPLICA]

@@ -119,7 +119,7 @@ def main():
     # run side by side from the last.
     folder = corner.folder / "power"
     writes = bench.snapshot_run(decks[0], folder, "writes1", stops[0])
-    macro.require_power_up(writes, clock, corner.vdd)
+    macro.require_power_up(writes, corner.vdd)
     for part, pause in enumerate(stops[1:], start=2):
         waves = bench.resumed_run(decks[0], folder, f"writes{part}", f"writes{part - 1}{bench.SNAPSHOT_SUFFIX}",
                                   float(writes["time"][-1]), at=pause)

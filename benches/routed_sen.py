@@ -43,7 +43,7 @@ def main():
         run = macro.MacroRun(CYCLES, PERIOD, corner.vdd, CODE, joint=blocks.joint, sequencer=netlist)
         deck, clock = run.deck(corner.header.read_text(), corner)
         waves = bench.run(deck, corner.folder / name, name)
-        macro.require_power_up(waves, clock, corner.vdd)
+        macro.require_power_up(waves, corner.vdd)
         sen = clk_to_sen(waves, clock, corner.vdd)
         delays = macro.search_delays(waves, clock, CYCLES, corner.vdd, PERIOD, blocks.joint, [0, macro.REPLICA])
         bench.figure(f"{name}_clk_to_sen_ns", max(sen) * 1e9, 4)

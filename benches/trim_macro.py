@@ -36,7 +36,7 @@ def main():
     run = macro.MacroRun(cycles, PERIOD, trim.TRIM_VDD, 0, codes=codes, vrefs=vrefs, joint=blocks.joint)
     deck, clock = run.deck(header, corner)
     waves = bench.run(deck, corner.folder / "macro", "macro", cpu_limit_s=RECORD_MINUTES * 60)
-    macro.require_power_up(waves, clock, trim.TRIM_VDD)
+    macro.require_power_up(waves, trim.TRIM_VDD)
 
     results = []
     for code in range(trim.CODES):

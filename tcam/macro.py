@@ -130,7 +130,7 @@ def unresolved_cells(waves, vdd):
     return counts
 
 
-def power_up(waves, clock, vdd):
+def power_up(waves, vdd):
     """Latches still near their balance point at the first CLK edge, logged
     with what the unwritten reserved row powered up holding."""
     counts = unresolved_cells(waves, vdd)
@@ -145,10 +145,10 @@ def power_up(waves, clock, vdd):
     return total
 
 
-def require_power_up(waves, clock, vdd):
+def require_power_up(waves, vdd):
     """power_up() for benches without a row of their own: a run whose array
     started undefined is void."""
-    if power_up(waves, clock, vdd):
+    if power_up(waves, vdd):
         raise bench.SimulationError("storage latches near their balance point at the first edge")
 
 
@@ -266,7 +266,7 @@ def branch_power(waves, start, stop, vdd):
 
 def judge(waves, clock, cycles, vdd, period, joint="."):
     """Figures of a run of the macro pattern, in the bench's units, logged as read."""
-    unresolved = power_up(waves, clock, vdd)
+    unresolved = power_up(waves, vdd)
     wrong = wrong_flags(waves, clock, cycles, vdd)
     for index, flag, want, have in wrong:
         bench.log(f"cycle {index} ({cycles[index].kind}): {flag} is {have}, expected {want}")

@@ -150,9 +150,8 @@ def test_unresolved_latches_are_counted_per_row():
     assert counts[3] == 2 and counts[16] == 1 and sum(counts.values()) == 3
     # a latch that resolved the other way is not near its balance point
     assert sum(macro.unresolved_cells(latch_values({(0, 0, "x"): (VDD, 0.0)}), VDD).values()) == 0
-    clock = bench.Clock(PERIOD, start=macro.SETTLE)
     with pytest.raises(bench.SimulationError):
-        macro.require_power_up(near, clock, VDD)
+        macro.require_power_up(near, VDD)
     missing = latch_values()
     del missing["pu_7_2_yb"]
     with pytest.raises(KeyError):
