@@ -246,6 +246,11 @@ Findings R22 to R35 were made on the third landing's circuits, benches, drawn ch
      - deviation kept
      - Open.
      - signoff/pending, strongarm_latch.
+   * - (remark)
+     - Power, tester's codes and windows were the channel's schematic's, and no pin setup, hold or power-up wait was given.
+     - figures untrue for the chip
+     - Stated in the datasheet, sections 2 to 6.
+     - No run.
 
 5. CI cost
 ==========

@@ -1,8 +1,8 @@
 // ----------------------------------------------------------------------------
 // tcam_seq.sv: search and write sequencer of tcam16x16
 // ----------------------------------------------------------------------------
-// CLK high evaluates, CLK low precharges. Commands, ADDR, WDATA, WCARE and
-// KEY are set up before CLK rise; RST_N is held from CLK rise to CLK fall.
+// CLK high evaluates, CLK low precharges. Commands, RST_N, ADDR, WDATA, WCARE
+// and KEY are set up 3.5 ns before CLK rise (200 MHz) and held 0.3 ns after.
 // Kit clock-path cells are instantiated by name so that synthesis keeps them.
 
 module tcam_seq (

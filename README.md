@@ -35,13 +35,13 @@ Figures come from the runs named in the last column. **CI** is the clean-clone r
 | VREF and VBP excursions through each search of the whole macro | none (reported) | VREF 8.6 to 11.6 mV, VBP 5.5 to 8.5 mV (CI-e: 8.1 to 11.5 and 5.5 to 8.5 mV) | CI, macro |
 | wrong flags and search delay at 250 MHz, typical (search_250mhz, stretch) | 0 | 0, 1.522 ns with the inner logic in Icarus (CI-e: 1.524 ns) | CI, CI-e, macro250 |
 | one-mismatch margin below the latch trip point, worst word, at the tester's code (mismatch_margin) | at least 150 mV at every corner and sample | 227.2 to 277.3 mV in the plain runs; worst of the twenty samples 208.8 mV (ss 1.08 V 85 C, sample 4); with the extraction 217.0 mV worst | CI, CI-x, trim |
-| trim window at the corner's own supply and temperature (trim_window) | at least 3 codes | 14 (ss 1.08 V 85 C), 16 at the other four corners | CI, trim |
-| tester's code and window at 1.08 V 85 C, plain die | none | 7 (0 to 15) typ and ff, 6 (0 to 13) ss and sf | CI, trim |
+| trim window at the corner's own supply and temperature (trim_window) | at least 3 codes | 14 (ss 1.08 V 85 C), 16 at the other four corners, on the channel's schematic; the drawn channel gives narrower windows (0 to 9 on the whole macro, typical die at 1.08 V 85 C) | CI, trim; `make trim-macro`, commit 3f17648 |
+| tester's code and window at 1.08 V 85 C, plain die | none | 7 (0 to 15) typ and ff, 6 (0 to 13) ss and sf, on the channel's schematic; with the drawn channel the typical die takes code 4 (0 to 9) on the whole macro and 5 (0 to 11) on the slice | CI, trim; `make trim-macro`, commit 3f17648 |
 | untrimmed margin, code 8 (untrimmed_margin, reported) | none | 210.4 to 272.9 mV | CI, trim |
 | wrong flags of matching and one-mismatch words at the tester's code (matched_words_under_mismatch, own row) | 0 | 0 in all 25 runs, and in all 25 with the extraction | CI, CI-x, trim |
 | timing slack of the latest decision before CLK fall, at the tester's code | aim 0.15 ns | 0.382 ns (ss 1.08 V -40 C) to 1.297 ns (ff) in the plain runs, 0.246 ns worst sample; with the extraction 0.149 ns worst sample (ss 1.08 V -40 C) | CI, CI-x, trim |
 | VREF excursion through a decision (vref_excursion, own row) | at most 15 mV | 4.6 to 9.0 mV | CI, trim |
-| average supply power, 200 MHz, random keys, typical (power) | at most 1.5 mW | 1.622 mW: sense channels 0.793, bias and SE generator 0.397, sequencer 0.298, drivers 0.134, array 0.00004; 0.200 mW between the highest and lowest search (CI-e, one run: 1.604 mW) | CI, CI-e, power |
+| average supply power, 200 MHz, random keys, typical (power) | at most 1.5 mW | on the channel's schematic in every row, 1.622 mW: sense channels 0.793, bias and SE generator 0.397, sequencer 0.298, drivers 0.134, array 0.00004; 0.200 mW between the highest and lowest search (CI-e, one run: 1.604 mW); the drawn channel, which the chip carries, adds the switched wiring of its latch clocks, SE and flag in every channel, so the row fails by more (the power bench has not been run with it) | CI, CI-e, power |
 | narrowest window at the 3-sigma vectors of delay, margin and power (worst_case_trimmable) | at least 1 code | 12 codes (delay 16, margin 12, power 16) | CI-e, rsm |
 | response surface against a 10-draw Monte Carlo (rsm_against_monte_carlo, stretch) | at most 5 % | 0.13 % | CI-e, rsm |
 | detector's auto-zero loop: phase margin; start-up residue after two precharges (autozero_phase_margin, autozero_startup, own rows) | at least 60 degrees; at most 5 mV | 127.8 to 151.2 degrees; 4.87 mV worst (ss 1.08 V 85 C, from VDD) | CI-e, segen_az |

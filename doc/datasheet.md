@@ -8,20 +8,22 @@ tcam16x16 is a 16-word by 16-bit ternary CAM hard macro on IHP SG13G2 (sg13_lv d
 
 The macro's pins are listed in the table below.
 
-| pin | direction | function |
-|---|---|---|
-| CLK | in | 200 MHz rated, 50% duty; evaluation while high, precharge while low |
-| RST_N | in | synchronous reset, held low from CLK rise to CLK fall; clears valid bits, MATCH and ERR |
-| CMD_SEARCH, CMD_WRITE | in | command of the cycle, set up before CLK rise; both high, or a write with ADDR above 16, is refused and sets ERR |
-| ADDR[4:0] | in | write address: 0 to 15 user words, 16 the reserved trim word |
-| WDATA[15:0], WCARE[15:0] | in | word to write; WCARE bit 0 stores don't-care |
-| KEY[15:0] | in | search key, held in latches transparent while CLK is low |
-| TRIM[3:0] | in | static trim code, one for the whole macro |
-| IBIAS | in | bias current, 10 uA sunk from the pin |
-| VREF | in | latch reference, 0.40 V, decoupled on chip |
-| MATCH[15:0], MATCH_RSV | out | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search; valid 2.0 ns after CLK fall (last edge 1.39 ns after CLK fall at ss 1.08 V -40 C in the whole macro, section 4) |
-| ERR | out | this cycle's command was refused, or its sense enable never fired |
-| VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
+| pin | direction | setup / hold to CLK rise | function |
+|---|---|---|---|
+| CLK | in | | 200 MHz rated, 50% duty; evaluation while high, precharge while low |
+| RST_N | in | 3.5 ns / 0.3 ns | synchronous reset, active low, taken at CLK rise; clears valid bits, MATCH and ERR |
+| CMD_SEARCH, CMD_WRITE | in | 3.5 ns / 0.3 ns | command of the cycle; both high, or a write with ADDR above 16, is refused and sets ERR |
+| ADDR[4:0] | in | 3.5 ns / 0.3 ns | write address: 0 to 15 user words, 16 the reserved trim word |
+| WDATA[15:0], WCARE[15:0] | in | 3.5 ns / 0.3 ns | word to write; WCARE bit 0 stores don't-care |
+| KEY[15:0] | in | 3.5 ns / 0.3 ns | search key, held in latches transparent while CLK is low |
+| TRIM[3:0] | in | | static trim code, one for the whole macro |
+| IBIAS | in | | bias current, 10 uA sunk from the pin |
+| VREF | in | | latch reference, 0.40 V, decoupled on chip |
+| MATCH[15:0], MATCH_RSV | out | | flags of this cycle's search, captured at CLK fall, gated by the valid bits; 0 after a cycle with no search; valid 2.0 ns after CLK fall (last edge 1.39 ns after CLK fall at ss 1.08 V -40 C in the whole macro, section 4) |
+| ERR | out | | this cycle's command was refused, or its sense enable never fired |
+| VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
+
+The setup and hold are those for which the sequencer is closed at 200 MHz in the stock flow (flow/constraint.sdc, section 12). With each input driven by a kit buf_2, every command and data input must be stable from 1.5 ns after one CLK rise until 0.3 ns after the next. A search command set up later can be lost without an error. The search clock gate takes the command straight from the pins, but the flop that records the search takes it through one more gate (its AND with RST_N), so a late command can fire SEN while the search goes unrecorded, and the cycle then returns MATCH = 0 with ERR low.
 
 ## 3. Operation
 
@@ -43,6 +45,8 @@ MATCH      ===================================================== valid by 4.5 ==
 
 At power-up every storage cell settles on its own asymmetry, because its x and y nodes carry the compare devices' gates. With the array's supply ramped from 0 V in 1 ns, as in the whole-macro benches, all 544 storage latches of the seventeen stored rows come up storing don't-care, so an unwritten word matches every key. Reset clears the valid bits, so a word that has not been written since reset never raises its MATCH bit, and MATCH_RSV stays low until the reserved word is written.
 
+The bias must settle before the first search. VBP's 7.8 pF decoupling to VDD rises with the supply and is then pulled down to its operating point by the IBIAS current alone, and VBC's 1.4 pF to VDD follows on its 4 uA copy. Both settle a source-gate voltage below VDD. Taking the whole 1.32 V supply as that travel, they slew in at most 7.8 pF x 1.32 V / 10 uA = 1.03 us and 1.4 pF x 1.32 V / 4 uA = 0.46 us, one after the other. With 0.5 us added for the last millivolts, where the reference devices take the current over from the capacitors, the first search must wait 2 us after VDD and IBIAS reach their values. An earlier search may find the sources still off, and then ends without DONE, with MATCH = 0 and ERR = 1.
+
 A write raises one word line through the write clock gate and the decoded row select while the bit-line drivers hold the word. The address and data latches open only once CLK and the buffered write clock are both low, so new inputs cannot reach a word line that is still high.
 
 ## 4. Characteristics
@@ -57,8 +61,8 @@ The table below gives the characteristics at the five corners, on transistors wi
 | CLK fall to the last MATCH edge at the pins (ns) | 0.892 | 1.369 | 1.390 | 0.628 | 1.080 |
 | storage latches near their balance point at the first edge | 0 | 0 | 0 | 0 | 0 |
 | VREF / VBP excursion through a search, whole macro (mV) | 8.8 / 7.0 | 8.6 / 5.5 | 8.6 / 5.5 | 11.6 / 8.5 | 9.2 / 6.5 |
-| tester's code (picked at 1.08 V 85 C) | 7 | 6 | 6 | 7 | 6 |
-| trim window at the corner (codes) | 16 | 14 | 16 | 16 | 16 |
+| tester's code (picked at 1.08 V 85 C), channel's schematic | 7 | 6 | 6 | 7 | 6 |
+| trim window at the corner (codes), channel's schematic | 16 | 14 | 16 | 16 | 16 |
 | one-mismatch margin below the trip point, plain (mV) | 277.3 | 227.2 | 253.1 | 275.2 | 258.2 |
 | same, worst of four samples (mV) | 265.1 | 208.8 | 235.4 | 239.2 | 239.7 |
 | matched all-care line at the decision above its trip point (mV) | 286.0 | 422.7 | 455.8 | 242.8 | 353.0 |
@@ -69,6 +73,8 @@ The table below gives the characteristics at the five corners, on transistors wi
 The picture below shows the trim slice at typical at the tester's code 7 (schematic, trim bench's plain run of an earlier commit, drawn by doc/plot_search.py): matched lines cross VREF about 1.0 ns after CLK rise, the sense enable fires about 0.5 ns later and the reserved flag sets, and a line with one mismatch settles near 0.1 V.
 
 ![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](search_typ.png)
+
+The tester's codes and trim windows in the table are the channel's schematic's. The drawn channel, which the chip carries, gives lower codes and narrower windows, and the codes it loses are at the window's upper edge, which the miss step sets. With the extracted channel in every row, a typical die trimmed at 1.08 V 85 C took code 4 with a window of 0 to 9 on the whole macro and code 5 with 0 to 11 on the slice (section 5), where the same die on the schematic's slice takes code 7 with 0 to 15 (trim bench).
 
 Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run. With the extracted channel in every row of the trim slice and under the whole macro (clean-clone CI run of commit 61cd39a), the five corners' 25 trim runs also read no wrong flag (margins 217.0 to 262.2 mV, worst timing slack 0.149 ns at ss 1.08 V -40 C, sample 2), and the whole macro read no wrong flag at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C with search delays of 2.273, 2.397 and 1.928 ns; at typical its run stopped in its first nanosecond, and at ff 1.32 V 85 C the bench voided its run for a singular-matrix warning inside the operating point's gmin stepping, which it now accepts when the stepping completes (section 13).
 
@@ -92,7 +98,7 @@ The codes agree within one, and so do the windows' lower edges; the upper edge, 
 
 ## 6. Power
 
-Average supply power at 200 MHz with random keys, typical corner, by supply branch (power bench: sixteen random words written, then random keys searched, power averaged over the searches; clean-clone CI run of commit f8235dd), is given in the table below with the figures of commit 0e85662 beside it.
+Average supply power at 200 MHz with random keys, typical corner, by supply branch (power bench: sixteen random words written, then random keys searched, power averaged over the searches; clean-clone CI run of commit f8235dd), is given in the table below with the figures of commit 0e85662 beside it. The power bench runs the channel's schematic in all eighteen rows.
 
 | branch | power (mW) | commit 0e85662 (mW) |
 |---|---|---|
@@ -104,6 +110,8 @@ Average supply power at 200 MHz with random keys, typical corner, by supply bran
 | total | 1.604 (specification: at most 1.5) | 1.802 |
 
 The sources now stop as SE fires instead of after DONE, the detector's first stage is off from the firing to the precharge, and the sequencer's valid bits are clocked only in write and reset cycles. What is left is mostly switched capacitance (power_ref block bench, typical): each latch takes about 94 fC a search (its clocks 39 fC, its first stage 33 fC), each source about 85 fC (the line charged to VREF + dSE alone takes about 45 fC), the detector's third stage conducts from the enable to the crossing (about 0.2 pC a search), and the SE, clear, enable and precharge drives take 0.75 pC. A smaller latch or detector would cost timing at ss 1.08 V -40 C.
+
+The chip carries the drawn channel, whose extracted wiring on the latch clocks (seb and sek, section 9), SE and the flag is switched in every channel on every search. Its power is therefore higher than the table's, and it misses the 1.5 mW row by more. The power bench has not been run with the extraction.
 
 ## 7. Variation method
 
@@ -217,7 +225,7 @@ The mixed runs are a few ps fast, because a bridge has no input capacitance and 
 
 The macro is not signed off. The following are not met or not built, as signoff/pending lists them:
 
-- Power at typical is over the specification's 1.5 mW (section 6).
+- Power at typical is over the specification's 1.5 mW on the channel's schematic, and higher with the drawn channel (section 6).
 - The whole macro's benches run the channel's schematic. With the extracted channel under the array, the typical run stopped 0.664 ns into its transient with 'timestep too small' in two clean-clone CI runs, although the same deck run alone on this machine did not stop; the cause is not found. The extraction is simulated in the trim slice by the channel bench (section 9), and under the array it gave the figures of section 4 at the three low-supply corners.
 - The drawn channel is 52.90 um tall, about fourteen rows of the array's 3.6 um pitch, so eighteen channels cannot sit beside their rows as the netlists' wire estimates assume; the floorplan of channels against rows, and the match-line and rail wiring it implies, are neither drawn nor estimated.
 - The slice's trim window at 1.08 V 85 C is two codes wider at its upper edge than the whole macro's (section 5).
