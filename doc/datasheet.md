@@ -23,7 +23,7 @@ The macro's pins are listed in the table below.
 | ERR | out | | this cycle's command was refused, or its sense enable never fired |
 | VDD_SEQ, VDD_DRV, VDD_CH, VDD_REF, VDD_ARR, VSS | supply | | sequencer, line drivers, sense channels, bias and SE generator, cell array; tied together at the macro's ring and kept apart here so that each branch's power can be measured |
 
-The setup and hold are those for which the sequencer is closed at 200 MHz in the stock flow (flow/constraint.sdc, section 12). With each input driven by a kit buf_2, every command and data input must be stable from 1.5 ns after one CLK rise until 0.3 ns after the next. A search command set up later can be lost without an error. The search clock gate takes the command straight from the pins, but the flop that records the search takes it through one more gate (its AND with RST_N), so a late command can fire SEN while the search goes unrecorded, and the cycle then returns MATCH = 0 with ERR low.
+The setup and hold are those for which the sequencer is closed at 200 MHz in the stock flow (flow/constraint.sdc, section 12). With each input driven by a kit buf_2, every command and data input must be stable from 1.5 ns after one CLK rise until 0.3 ns after the next. A search command set up later can be lost without an error. The search clock gate takes the command straight from the pins, but the flop that records the search takes it combined with RST_N, a longer path, so a late command can fire SEN while the search goes unrecorded, and the cycle then returns MATCH = 0 with ERR low.
 
 ## 3. Operation
 
