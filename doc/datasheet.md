@@ -74,7 +74,7 @@ The picture below shows the trim slice at typical at the tester's code 7 (schema
 
 ![Match lines, VREF and the reserved flag in a matching and a one-bit-missing search](search_typ.png)
 
-The tester's codes and trim windows in the table are the channel's schematic's. The drawn channel, which the chip carries, gives lower codes and narrower windows, and the codes it loses are at the window's upper edge, which the miss step sets. With the extracted channel in every row, a typical die trimmed at 1.08 V 85 C took code 4 with a window of 0 to 9 on the whole macro and code 5 with 0 to 11 on the slice (section 5), where the same die on the schematic's slice takes code 7 with 0 to 15 (trim bench).
+The drawn channel, which the chip carries, gives lower codes and narrower windows, and the codes it loses are at the window's upper edge, which the miss step sets. With the extracted channel in every row, a typical die trimmed at 1.08 V 85 C took code 4 with a window of 0 to 9 on the whole macro and code 5 with 0 to 11 on the slice (section 5), where the same die on the schematic's slice takes code 7 with 0 to 15 (trim bench).
 
 Wrong flags of the matching and one-mismatch words at the tester's code were 0 in every plain and sample run. With the extracted channel in every row of the trim slice and under the whole macro (clean-clone CI run of commit 61cd39a), the five corners' 25 trim runs also read no wrong flag (margins 217.0 to 262.2 mV, worst timing slack 0.149 ns at ss 1.08 V -40 C, sample 2), and the whole macro read no wrong flag at ss 1.08 V 85 C, ss 1.08 V -40 C and sf 1.08 V -40 C with search delays of 2.273, 2.397 and 1.928 ns; at typical its run stopped in its first nanosecond, and at ff 1.32 V 85 C the bench voided its run for a singular-matrix warning inside the operating point's gmin stepping, which it now accepts when the stepping completes (section 13).
 
